@@ -1,0 +1,48 @@
+# cam16x15 build, tests and sign-off
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CORNER ?= tt
+
+RTL = rtl/cam_ctrl.sv rtl/cam_ctrl_cosim.sv
+GENERATED = cells/cam_array.spice benches/macro_harness.inc benches/margin_column.inc
+
+.PHONY: all rtl generated check-generated lint test func signoff clean
+
+all: rtl generated
+
+# controller for ngspice's d_cosim
+rtl: build/rtl/cam_ctrl_cosim
+
+build/rtl/cam_ctrl_cosim: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ $(RTL)
+
+# netlists and cases written by the generators
+generated:
+	$(PYTHON) tools/gen_netlists.py
+	$(PYTHON) tools/cases.py tests/cases
+
+check-generated:
+	rm -rf build/generated && mkdir -p build/generated/cells build/generated/benches
+	$(PYTHON) tools/gen_netlists.py build/generated
+	$(PYTHON) tools/cases.py build/generated/cases
+	for file in $(GENERATED); do cmp $$file build/generated/$$file || exit 1; done
+	diff -r tests/cases build/generated/cases
+
+lint:
+	verilator --lint-only -Wall rtl/cam_ctrl.sv
+
+test: rtl check-generated lint
+	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
+
+# the main job: the whole macro writes its pattern and searches it
+func: all
+	$(SIGNOFF) sim signoff/cam.toml func --corner $(CORNER)
+
+signoff: all
+	$(SIGNOFF) run signoff/cam.toml
+	$(SIGNOFF) run signoff/blocks.toml
+
+clean:
+	rm -rf build

@@ -1,0 +1,301 @@
+cam_segment block bench: four words of a column written and searched
+
+* supply
+vsup vsrc 0 {vdd}
+rsup vsrc vdd_r 1
+lsup vdd_r vdd 1n
+* the array's decoupling on vdd
+xdec vdd 0 cap_cmim w=57.7u l=57.7u
+
+* clock, array clock and column precharge clock
+* the run starts in a low half, so the rising edges are at 5, 15, 25 ns and so on
+vclk clk_in 0 pulse({vdd} 0 0 100p 100p 4.9n 10n)
+vrun run_in 0 pwl(0 {vdd})
+* rxen arrives late, as through the enable OR tree, so the first search gets a truncated precharge
+vrxen rxen_in 0 pwl(0 0 26.1n 0 26.2n {vdd})
+xbclk clk clk_in vdd 0 sg13g2_buf_1
+xbrun run run_in vdd 0 sg13g2_buf_1
+xbrxen rxen rxen_in vdd 0 sg13g2_buf_1
+xaclk aclk clk run vdd 0 sg13g2_and2_1
+xapre pre aclk rxen vdd 0 sg13g2_and2_1
+
+* segment enables
+ven0 en0_in 0 pwl(0 0 25.45n 0 25.55n {vdd})
+ven1 en1_in 0 pwl(0 0 25.45n 0 25.55n {vdd})
+ven2 en2_in 0 pwl(0 0 25.45n 0 25.55n {vdd})
+ven3 en3_in 0 pwl(0 0)
+xben0 en0 en0_in vdd 0 sg13g2_buf_1
+xben1 en1 en1_in vdd 0 sg13g2_buf_1
+xben2 en2 en2_in vdd 0 sg13g2_buf_1
+xben3 en3 en3_in vdd 0 sg13g2_buf_1
+
+* word lines, word k open in the low half that starts at 10k ns
+vwl0 wl0_in 0 pwl(0 0 0.1n 0 0.2n {vdd} 5n {vdd} 5.1n 0)
+vwl1 wl1_in 0 pwl(0 0 10.1n 0 10.2n {vdd} 15n {vdd} 15.1n 0)
+vwl2 wl2_in 0 pwl(0 0 20.1n 0 20.2n {vdd} 25n {vdd} 25.1n 0)
+vwl3 wl3_in 0 pwl(0 0)
+xbwl0 wl0 wl0_in vdd 0 sg13g2_buf_1
+xbwl1 wl1 wl1_in vdd 0 sg13g2_buf_1
+xbwl2 wl2 wl2_in vdd 0 sg13g2_buf_1
+xbwl3 wl3 wl3_in vdd 0 sg13g2_buf_1
+
+* write data, words 10110 10010 00111 (bit 0 first)
+vwen wen_in 0 pwl(0 {vdd} 25.45n {vdd} 25.55n 0)
+vd0 d0_in 0 pwl(0 {vdd} 15.45n {vdd} 15.55n 0)
+vd1 d1_in 0 pwl(0 0)
+vd2 d2_in 0 pwl(0 {vdd} 5.45n {vdd} 5.55n 0 15.45n 0 15.55n {vdd})
+vd3 d3_in 0 pwl(0 {vdd})
+vd4 d4_in 0 pwl(0 0 15.45n 0 15.55n {vdd})
+xbwen wen wen_in vdd 0 sg13g2_buf_2
+xbd0 d0 d0_in vdd 0 sg13g2_buf_1
+xbd1 d1 d1_in vdd 0 sg13g2_buf_1
+xbd2 d2 d2_in vdd 0 sg13g2_buf_1
+xbd3 d3 d3_in vdd 0 sg13g2_buf_1
+xbd4 d4 d4_in vdd 0 sg13g2_buf_1
+xwd0 d0 wen bl0 blb0 vdd 0 write_driver
+xwd1 d1 wen bl1 blb1 vdd 0 write_driver
+xwd2 d2 wen bl2 blb2 vdd 0 write_driver
+xwd3 d3 wen bl3 blb3 vdd 0 write_driver
+xwd4 d4 wen bl4 blb4 vdd 0 write_driver
+
+* local search lines, key 10110 searched from the edges at 25 and 35 ns
+* lines are low in the high half and carry the key from 0.8 ns after the falling edge, which puts
+* them at 90% near 6.0 ns at ss_cold, the latest the receivers are allowed
+vl0 lsl0_in 0 pwl(0 0 30.8n 0 30.9n {vdd} 35n {vdd} 35.1n 0 40.8n 0 40.9n {vdd} 45n {vdd} 45.1n 0)
+vl1 lsl1_in 0 pwl(0 0)
+* bit 2, which word 1 misses, comes 1.4 ns late in the second search. Then out1 rises fully
+* before the miss turns it over, which gives a clean trip point.
+vl2 lsl2_in 0 pwl(0 0 30.8n 0 30.9n {vdd} 35n {vdd} 35.1n 0 42.2n 0 42.3n {vdd} 45n {vdd} 45.1n 0)
+vl3 lsl3_in 0 pwl(0 0 30.8n 0 30.9n {vdd} 35n {vdd} 35.1n 0 40.8n 0 40.9n {vdd} 45n {vdd} 45.1n 0)
+vl4 lsl4_in 0 pwl(0 0)
+vlb0 lslb0_in 0 pwl(0 0)
+vlb1 lslb1_in 0 pwl(0 0 30.8n 0 30.9n {vdd} 35n {vdd} 35.1n 0 40.8n 0 40.9n {vdd} 45n {vdd} 45.1n 0)
+vlb2 lslb2_in 0 pwl(0 0)
+vlb3 lslb3_in 0 pwl(0 0)
+vlb4 lslb4_in 0 pwl(0 0 30.8n 0 30.9n {vdd} 35n {vdd} 35.1n 0 40.8n 0 40.9n {vdd} 45n {vdd} 45.1n 0)
+xbl0 lsl0 lsl0_in vdd 0 sg13g2_buf_4
+xbl1 lsl1 lsl1_in vdd 0 sg13g2_buf_4
+xbl2 lsl2 lsl2_in vdd 0 sg13g2_buf_4
+xbl3 lsl3 lsl3_in vdd 0 sg13g2_buf_4
+xbl4 lsl4 lsl4_in vdd 0 sg13g2_buf_4
+xblb0 lslb0 lslb0_in vdd 0 sg13g2_buf_4
+xblb1 lslb1 lslb1_in vdd 0 sg13g2_buf_4
+xblb2 lslb2 lslb2_in vdd 0 sg13g2_buf_4
+xblb3 lslb3 lslb3_in vdd 0 sg13g2_buf_4
+xblb4 lslb4 lslb4_in vdd 0 sg13g2_buf_4
+
+* segments, word 3 holds the key from the start but stays disabled
+* word 1 takes its supply through an ammeter for the miss energy
+vm1 vdd vdd1 0
+xseg0 bl0 bl1 bl2 bl3 bl4 blb0 blb1 blb2 blb3 blb4 wl0 lsl0 lsl1 lsl2 lsl3 lsl4
++ lslb0 lslb1 lslb2 lslb3 lslb4 pre en0 out0 vdd 0 cam_segment
+xseg1 bl0 bl1 bl2 bl3 bl4 blb0 blb1 blb2 blb3 blb4 wl1 lsl0 lsl1 lsl2 lsl3 lsl4
++ lslb0 lslb1 lslb2 lslb3 lslb4 pre en1 out1 vdd1 0 cam_segment
+xseg2 bl0 bl1 bl2 bl3 bl4 blb0 blb1 blb2 blb3 blb4 wl2 lsl0 lsl1 lsl2 lsl3 lsl4
++ lslb0 lslb1 lslb2 lslb3 lslb4 pre en2 out2 vdd 0 cam_segment
+xseg3 bl0 bl1 bl2 bl3 bl4 blb0 blb1 blb2 blb3 blb4 wl3 lsl0 lsl1 lsl2 lsl3 lsl4
++ lslb0 lslb1 lslb2 lslb3 lslb4 pre en3 out3 vdd 0 cam_segment
+
+* match registers, with 6 fF of wire each
+xq0 q0 out0 vdd 0 sg13g2_inv_1
+xq1 q1 out1 vdd 0 sg13g2_inv_1
+xq2 q2 out2 vdd 0 sg13g2_inv_1
+xq3 q3 out3 vdd 0 sg13g2_inv_1
+cwo0 out0 0 6f
+cwo1 out1 0 6f
+cwo2 out2 0 6f
+cwo3 out3 0 6f
+
+* rest of the column estimated as 12 words of compare gates, access drains and wire
+crl0 lsl0 0 13f
+crl1 lsl1 0 13f
+crl2 lsl2 0 13f
+crl3 lsl3 0 13f
+crl4 lsl4 0 13f
+crlb0 lslb0 0 13f
+crlb1 lslb1 0 13f
+crlb2 lslb2 0 13f
+crlb3 lslb3 0 13f
+crlb4 lslb4 0 13f
+crb0 bl0 0 12f
+crb1 bl1 0 12f
+crb2 bl2 0 12f
+crb3 bl3 0 12f
+crb4 bl4 0 12f
+crbb0 blb0 0 12f
+crbb1 blb1 0 12f
+crbb2 blb2 0 12f
+crbb3 blb3 0 12f
+crbb4 blb4 0 12f
+* 12 more sense amplifiers on pre and 56 um of column wire
+crpre pre 0 35f
+* segments two and three of each word on its word line
+crwl0 wl0 0 16f
+crwl1 wl1 0 16f
+crwl2 wl2 0 16f
+crwl3 wl3 0 16f
+
+* sleep leakage on quiet rails of their own: a cell with its word, local and match lines low and
+* its bit lines high, and a sense amplifier with pre and en low
+vsupc vcsrc 0 {vdd}
+rsupc vcsrc vcell_r 1
+lsupc vcell_r vcell 1n
+xleak vcell vcell 0 0 0 0 vcell 0 cam_cell
+vsups vssrc 0 {vdd}
+rsups vssrc vsense_r 1
+lsups vsense_r vsense 1n
+xsleep ml_sleep 0 0 out_sleep vsense 0 mlsa
+
+* words 0 to 2 start inverted so that every write has to flip its cell
+.ic v(xseg0.xc0.d)=0 v(xseg0.xc0.db)=1 v(xseg0.xc1.d)=1 v(xseg0.xc1.db)=0
++ v(xseg0.xc2.d)=0 v(xseg0.xc2.db)=1 v(xseg0.xc3.d)=0 v(xseg0.xc3.db)=1
++ v(xseg0.xc4.d)=1 v(xseg0.xc4.db)=0
++ v(xseg1.xc0.d)=0 v(xseg1.xc0.db)=1 v(xseg1.xc1.d)=1 v(xseg1.xc1.db)=0
++ v(xseg1.xc2.d)=1 v(xseg1.xc2.db)=0 v(xseg1.xc3.d)=0 v(xseg1.xc3.db)=1
++ v(xseg1.xc4.d)=1 v(xseg1.xc4.db)=0
++ v(xseg2.xc0.d)=1 v(xseg2.xc0.db)=0 v(xseg2.xc1.d)=1 v(xseg2.xc1.db)=0
++ v(xseg2.xc2.d)=0 v(xseg2.xc2.db)=1 v(xseg2.xc3.d)=0 v(xseg2.xc3.db)=1
++ v(xseg2.xc4.d)=0 v(xseg2.xc4.db)=1
++ v(xseg3.xc0.d)=1 v(xseg3.xc0.db)=0 v(xseg3.xc1.d)=0 v(xseg3.xc1.db)=1
++ v(xseg3.xc2.d)=1 v(xseg3.xc2.db)=0 v(xseg3.xc3.d)=1 v(xseg3.xc3.db)=0
++ v(xseg3.xc4.d)=0 v(xseg3.xc4.db)=1
++ v(xleak.d)=1 v(xleak.db)=0
+
+.save v(vsrc) v(clk) v(lsl0) v(out0) v(out1) v(out2) v(out3)
++ v(xseg0.ml) v(xseg1.ml) v(xseg2.ml) v(xseg3.ml) i(vm1) i(vsupc) i(vsups)
++ v(xseg0.xc0.d) v(xseg0.xc1.d) v(xseg0.xc2.d) v(xseg0.xc3.d) v(xseg0.xc4.d)
++ v(xseg1.xc0.d) v(xseg1.xc1.d) v(xseg1.xc2.d) v(xseg1.xc3.d) v(xseg1.xc4.d)
++ v(xseg2.xc0.d) v(xseg2.xc1.d) v(xseg2.xc2.d) v(xseg2.xc3.d) v(xseg2.xc4.d)
++ v(xseg3.xc0.d) v(xseg3.xc1.d) v(xseg3.xc2.d) v(xseg3.xc3.d) v(xseg3.xc4.d)
+
+.control
+define least(a, b) (a + b - abs(a - b))/2
+define most(a, b) (a + b + abs(a - b))/2
+tran 100p 46.5n
+
+* every meas goes to /dev/null, because its own printout would read as a figure
+meas tran vnom find v(vsrc) at=1n > /dev/null
+let vhalf = vnom/2
+let vhigh = 0.9*vnom
+let vlow = 0.1*vnom
+meas tran edge_a when v(clk)=$&vhalf rise=3 > /dev/null
+meas tran edge_b when v(clk)=$&vhalf rise=4 > /dev/null
+meas tran edge_c when v(clk)=$&vhalf rise=5 > /dev/null
+
+* sensing in both searches, at the capture edge less 0.1 ns
+let sense_errors = 0
+foreach edge $&edge_b $&edge_c
+  let t_capture = $edge - 0.1n
+  meas tran out_capture0 find v(out0) at=$&t_capture > /dev/null
+  meas tran out_capture1 find v(out1) at=$&t_capture > /dev/null
+  meas tran out_capture2 find v(out2) at=$&t_capture > /dev/null
+  meas tran out_capture3 find v(out3) at=$&t_capture > /dev/null
+  let sense_errors = sense_errors + (out_capture0 lt vhalf) + (out_capture1 gt vhalf)
+  let sense_errors = sense_errors + (out_capture2 gt vhalf) + (out_capture3 gt vhalf)
+end
+
+* trip point: ml of word 1 where out1 falls through vdd/2 in the second search
+* a miss that never turns out over leaves it, and every figure built on it, unset
+let t_late_miss = edge_b + 7n
+let t_capture = edge_c - 0.1n
+let sensed = 0
+meas tran out_late find v(out1) at=$&t_capture > /dev/null
+if out_late lt vhalf
+  meas tran trip_time when v(out1)=$&vhalf fall=1 from=$&t_late_miss > /dev/null
+  meas tran trip find v(xseg1.ml) at=$&trip_time > /dev/null
+  let sensed = 1
+end
+
+* margins at the sensing instant of both searches
+if sensed
+  let margin_match = 1
+  let margin_miss = 1
+  foreach edge $&edge_a $&edge_b
+    let t_sense = $edge + 8.5n
+    meas tran ml_match find v(xseg0.ml) at=$&t_sense > /dev/null
+    meas tran ml_miss find v(xseg1.ml) at=$&t_sense > /dev/null
+    let margin_match = least(margin_match, ml_match - trip)
+    let margin_miss = least(margin_miss, trip - ml_miss)
+  end
+end
+
+* first search: precharge after an idle cycle, local lines, miss time, settling
+let t_precharged = edge_a + 4.5n
+let t_eval = edge_a + 5n
+let t_capture = edge_b - 0.1n
+meas tran ml_early0 find v(xseg0.ml) at=$&t_precharged > /dev/null
+meas tran ml_early1 find v(xseg1.ml) at=$&t_precharged > /dev/null
+meas tran ml_early2 find v(xseg2.ml) at=$&t_precharged > /dev/null
+let precharge = least(ml_early0, least(ml_early1, ml_early2))/vnom
+meas tran local_up when v(lsl0)=$&vhigh rise=1 from=$&t_eval > /dev/null
+meas tran settle0 when v(out0)=$&vhigh cross=last from=$&t_eval to=$&t_capture > /dev/null
+meas tran settle2 when v(out2)=$&vlow cross=last from=$&t_eval to=$&t_capture > /dev/null
+let settle = most(settle0, settle2)
+if sensed
+  let miss_level = trip - 0.1
+  meas tran miss_time when v(xseg1.ml)=$&miss_level fall=1 from=$&t_eval > /dev/null
+  meas tran settle1 when v(out1)=$&vlow cross=last from=$&t_eval to=$&t_capture > /dev/null
+  let settle = most(settle, settle1)
+end
+
+* hold: the matching out after both capture edges
+let t_late = edge_a + 9n
+meas tran drop_b when v(out0)=$&vhigh fall=1 from=$&t_late > /dev/null
+let t_late = edge_b + 9n
+meas tran drop_c when v(out0)=$&vhigh fall=1 from=$&t_late > /dev/null
+let hold = least(drop_b - edge_b, drop_c - edge_c)
+
+* word 1 over the first search, precharge from low to its miss
+meas tran charge_miss integ i(vm1) from=$&edge_a to=$&edge_b > /dev/null
+
+* disabled word through both searches
+meas tran peak_out3 max v(out3) from=$&edge_a to=46.5n > /dev/null
+meas tran peak_ml3 max v(xseg3.ml) from=$&edge_a to=46.5n > /dev/null
+
+* sleep leakage
+meas tran leak_cell avg i(vsupc) from=25n to=46n > /dev/null
+meas tran leak_sense avg i(vsups) from=25n to=46n > /dev/null
+
+* stored bits after the writes and both searches
+compose pattern values 1 0 1 1 0 1 0 0 1 0 0 0 1 1 1 1 0 1 1 0
+let write_errors = 0
+let index = 0
+foreach node xseg0.xc0.d xseg0.xc1.d xseg0.xc2.d xseg0.xc3.d xseg0.xc4.d xseg1.xc0.d xseg1.xc1.d xseg1.xc2.d xseg1.xc3.d xseg1.xc4.d xseg2.xc0.d xseg2.xc1.d xseg2.xc2.d xseg2.xc3.d xseg2.xc4.d xseg3.xc0.d xseg3.xc1.d xseg3.xc2.d xseg3.xc3.d xseg3.xc4.d
+  meas tran stored find v($node) at=46n > /dev/null
+  let write_errors = write_errors + ((stored gt vhalf) ne pattern[index])
+  let index = index + 1
+end
+
+* figures
+echo "write_errors = $&write_errors"
+echo "sense_errors = $&sense_errors"
+if sensed
+  let trip_mv = 1e3*trip
+  let margin_match_mv = 1e3*margin_match
+  let margin_miss_mv = 1e3*margin_miss
+  let t_miss_ns = 1e9*(miss_time - edge_a)
+  echo "trip_mv = $&trip_mv"
+  echo "margin_match_mv = $&margin_match_mv"
+  echo "margin_miss_mv = $&margin_miss_mv"
+  echo "t_miss_ns = $&t_miss_ns"
+end
+let ml_precharge_pct = 100*precharge
+let t_local_ns = 1e9*(local_up - edge_a)
+let t_settle_ns = 1e9*(settle - edge_a)
+let t_hold_ns = 1e9*hold
+let energy_miss_fj = 1e15*vnom*charge_miss
+let disabled_out_mv = 1e3*peak_out3
+let disabled_ml_mv = 1e3*peak_ml3
+let leak_cell_na = -1e9*leak_cell
+let leak_sense_na = -1e9*leak_sense
+echo "ml_precharge_pct = $&ml_precharge_pct"
+echo "t_local_ns = $&t_local_ns"
+echo "t_settle_ns = $&t_settle_ns"
+echo "t_hold_ns = $&t_hold_ns"
+echo "energy_miss_fj = $&energy_miss_fj"
+echo "disabled_out_mv = $&disabled_out_mv"
+echo "disabled_ml_mv = $&disabled_ml_mv"
+echo "leak_cell_na = $&leak_cell_na"
+echo "leak_sense_na = $&leak_sense_na"
+.endc
+.end

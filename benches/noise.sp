@@ -1,0 +1,26 @@
+cam16x15 noise: 24 searches of a preloaded pattern with a 25 MHz square wave on the 1.2 V supply
+
+.param tclk=10n
+
+* supplies
+* 100 mV peak to peak with 1 ns edges, locked 4:1 to the clock. Its edges start at an evaluate edge
+* (the falling clock edge of cycle 6), because edges that all land in precharge would never disturb
+* the evaluate window.
+vvdd vdd_src 0 pulse({vdd-0.05} {vdd+0.05} {6.5*tclk} 1n 1n {2*tclk-1n} {4*tclk})
+vvddl vddl_src 0 {vddl}
+
+.include $ROOT/cells/cam_array.spice
+.include $ROOT/benches/macro_harness.inc
+.include $ROOT/tests/cases/noise.stim.sp
+.include $ROOT/tests/cases/noise.ic.sp
+
+.save v(clk) v(c_match_valid) v(c_match0) v(c_match1) v(c_match2) v(c_match3) v(c_match4) v(c_match5) v(c_match6) v(c_match7) v(c_match8) v(c_match9) v(c_match10) v(c_match11) v(c_match12) v(c_match13) v(c_match14) v(c_match15) 
+.tran 0.5n {34*tclk}
+
+.control
+run
+set wr_singlescale
+set wr_vecnames
+wrdata waves.txt v(clk) v(c_match_valid) v(c_match0) v(c_match1) v(c_match2) v(c_match3) v(c_match4) v(c_match5) v(c_match6) v(c_match7) v(c_match8) v(c_match9) v(c_match10) v(c_match11) v(c_match12) v(c_match13) v(c_match14) v(c_match15) 
+.endc
+.end

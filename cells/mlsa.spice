@@ -1,0 +1,41 @@
+* mlsa: enable-gated match-line precharge and sense amplifier
+.subckt mlsa ml pre en out vdd vss
+
+* enable inversion
+* small, it only drives the ml clamp and one gate of the output stage
+xpe enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xne enb en vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* precharge gate, low while pre and en are both high
+* small, its one load is the precharge pmos
+xpg1 pcb pre vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xpg2 pcb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xng1 pcb pre ng vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xng2 ng en vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+
+* match line
+* 0.2u length cuts sleep leakage, and ml still reaches 95% of vdd 0.7 ns after a late pre at ss_cold
+xpc ml pcb vdd vdd sg13_lv_pmos w=0.3u l=0.2u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* clamp for disabled and sleeping words, it has the whole high half to clear ml
+xnd ml enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* long keeper, at mid-rail about a quarter of one miss stack at tt and two fifths at sf_cold
+xkeep ml mlb vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* sense inverter
+* wide pmos lifts the trip point toward vdd less the pmos threshold, so out turns while ml is still well up
+xps mlb ml vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xns mlb ml vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+
+* output, out = nor(mlb, pre, enb)
+* enb in the pull-up keeps a disabled word quiet and stacks two off pmos in sleep
+* narrow pull-up: out of a miss turns over before it has fully risen, and a match still settles by 6.8 ns at ss_cold
+xpo1 o1 enb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xpo2 o2 pre o1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xpo3 out mlb o2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* en only falls in the high half, when pre has already pulled out low
+xno1 out enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* long pull-down from pre keeps out valid a little longer after the capturing edge (hold)
+xno2 out pre vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* the miss path pulls out down hard to keep the sensing delay short
+xno3 out mlb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+.ends mlsa

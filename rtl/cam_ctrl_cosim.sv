@@ -1,0 +1,40 @@
+// cam_ctrl for ngspice's d_cosim: its inputs and outputs as two vectors, in that order. The first node
+// of a d_cosim port list is the most significant bit. Icarus's d_cosim shim carries at most 32 bits a
+// port, so each vector is cut into 32-bit ports.
+
+`timescale 1ns/1ps
+
+module cam_ctrl_cosim (
+    input  wire [31:0] din_2,
+    input  wire [31:0] din_1,
+    input  wire [23:0] din_0,
+    output wire [31:0] dout_3,
+    output wire [31:0] dout_2,
+    output wire [31:0] dout_1,
+    output wire [4:0]  dout_0
+);
+
+    wire [87:0]  din = {din_2, din_1, din_0};
+    wire [100:0] dout;
+    assign {dout_3, dout_2, dout_1, dout_0} = dout;
+
+    wire        clk, rst_n, search, force_all, write, sleep;
+    wire [14:0] key, data;
+    wire [3:0]  addr;
+    wire [15:0] m1, m2, m3;
+    assign {clk, rst_n, search, force_all, write, sleep, key, addr, data, m1, m2, m3} = din;
+
+    wire [15:0] match, en2, en3, wl;
+    wire        match_valid, ready, asleep, drven, run, en1, wen;
+    wire [14:0] akey, wdata;
+    assign dout = {match, match_valid, ready, asleep, akey, drven, run, en1, en2, en3, wl, wdata, wen};
+
+    cam_ctrl ctrl (
+        .clk(clk), .rst_n(rst_n),
+        .search(search), .key(key), .force_all(force_all), .write(write), .addr(addr), .data(data),
+        .sleep(sleep), .match(match), .match_valid(match_valid), .ready(ready), .asleep(asleep),
+        .m1(m1), .m2(m2), .m3(m3), .akey(akey), .drven(drven), .run(run), .en1(en1),
+        .en2(en2), .en3(en3), .wl(wl), .wdata(wdata), .wen(wen)
+    );
+
+endmodule

@@ -1,0 +1,305 @@
+"""Known answers for tools/measure.py, on waveforms built here."""
+
+import io
+import json
+import sys
+import tempfile
+import unittest
+from contextlib import redirect_stderr, redirect_stdout
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "tools"))
+import measure  # noqa: E402
+
+VDD = 1.2
+TCLK = 10e-9
+STEP = 50e-12
+
+
+def clock_level(time, edges):
+    """Clock high in the first half of each period whose rising edge is listed."""
+    for edge in edges:
+        start = edge * TCLK
+        if start <= time < start + TCLK / 2:
+            return VDD
+    return 0.0
+
+
+def build(columns, stop, path):
+    """Write a wrdata-style file: a header of names, then one row a time step."""
+    names = ["time"] + list(columns)
+    rows = [" ".join(names)]
+    steps = int(round(stop / STEP))
+    for index in range(steps + 1):
+        time = index * STEP
+        rows.append(" ".join(f"{value:.9e}" for value in [time] + [columns[name](time) for name in columns]))
+    Path(path).write_text("\n".join(rows) + "\n")
+    return path
+
+
+def step(level_before, level_after, at):
+    return lambda time: level_before if time < at else level_after
+
+
+class MatchTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name) / "waves.txt"
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def waves(self, vectors, edges=range(1, 9)):
+        """vectors maps an edge to the match vector registered there (valid from it to the next edge)."""
+        edges = list(edges)
+
+        def output(word):
+            def level(time):
+                for edge, vector in vectors.items():
+                    if edge * TCLK + 0.5e-9 <= time < (edge + 1) * TCLK + 0.5e-9:
+                        return VDD if (vector >> word) & 1 else 0.0
+                return 0.0
+            return level
+
+        def valid(time):
+            return VDD if any(edge * TCLK + 0.5e-9 <= time < (edge + 1) * TCLK + 0.5e-9 for edge in vectors) else 0.0
+
+        columns = {"v(clk)": lambda time: clock_level(time, edges), "v(c_match_valid)": valid}
+        for word in range(measure.WORDS):
+            columns[f"v(c_match{word})"] = output(word)
+        build(columns, (edges[-1] + 1) * TCLK, self.path)
+        return measure.read_waves(self.path)
+
+    def case(self, searches, edges=range(1, 9)):
+        return {"clocked_edges": list(edges),
+                "searches": [{"edge": edge, "expected": vector, "latency": 3} for edge, vector in searches]}
+
+    def test_correct_stream(self):
+        waves = self.waves({4: 0x0001, 5: 0x8000})
+        wrong, checked, latencies = measure.check_matches(waves, self.case([(1, 0x0001), (2, 0x8000)]), VDD)
+        self.assertEqual((wrong, checked, latencies), (0, 32, [3, 3]))
+
+    def test_counts_each_wrong_bit(self):
+        waves = self.waves({4: 0x0003, 5: 0x8000})
+        wrong, checked, _ = measure.check_matches(waves, self.case([(1, 0x0001), (2, 0x0000)]), VDD)
+        self.assertEqual((wrong, checked), (2, 32))
+
+    def test_swapped_vectors_fail(self):
+        waves = self.waves({4: 0x8000, 5: 0x0001})
+        wrong, _, _ = measure.check_matches(waves, self.case([(1, 0x0001), (2, 0x8000)]), VDD)
+        self.assertEqual(wrong, 4)
+
+    def test_missing_and_late_vectors_count_whole_words(self):
+        waves = self.waves({5: 0x0001})
+        wrong, checked, latencies = measure.check_matches(waves, self.case([(1, 0x0001)]), VDD)
+        self.assertEqual((wrong, checked, latencies), (32, 16, [None]))
+
+    def test_spurious_vector_counts(self):
+        waves = self.waves({4: 0x0001, 6: 0x0000})
+        wrong, _, _ = measure.check_matches(waves, self.case([(1, 0x0001)]), VDD)
+        self.assertEqual(wrong, 16)
+
+    def test_stopped_clock_maps_edges(self):
+        edges = [1, 2, 3, 7, 8, 9, 10]
+        waves = self.waves({9: 0x0004}, edges=edges)
+        case = self.case([(7, 0x0004)], edges=edges)
+        case["searches"][0]["latency"] = 5
+        case["release_edge"] = 7
+        wrong, _, latencies = measure.check_matches(waves, case, VDD)
+        self.assertEqual(wrong, 0)
+        self.assertEqual(measure.wake_cycles(case, latencies), 2)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_waves(Path(self.folder.name) / "none.txt")
+
+    def test_garbled_file_fails(self):
+        self.path.write_text("time v(clk)\n0 0\n1e-9 zz\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.read_waves(self.path)
+        self.path.write_text("time v(clk)\n0 0\n1e-9\n")
+        with self.assertRaises(measure.MeasureError):
+            measure.read_waves(self.path)
+
+    def test_missing_vector_fails(self):
+        build({"v(clk)": lambda time: clock_level(time, [1, 2])}, 3 * TCLK, self.path)
+        with self.assertRaises(measure.MeasureError):
+            measure.check_matches(measure.read_waves(self.path), self.case([(1, 1)], edges=[1, 2]), VDD)
+
+
+class TimingTest(unittest.TestCase):
+    """m1_0 settles at 7.0 ns into each cycle (a fall after a glitch) and m1_1 at 6.0 ns (a rise)."""
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name) / "waves.txt"
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def waves(self, miss_settles, match_rises, hold):
+        edges = [1, 2, 3]
+
+        def miss(time):
+            phase = time % TCLK
+            if 1 * TCLK <= time < 3 * TCLK and 5.2e-9 <= phase < miss_settles:
+                return VDD
+            return 0.0
+
+        def match(time):
+            phase = time % TCLK
+            if not 1 * TCLK <= time < 4 * TCLK:
+                return 0.0
+            if phase >= match_rises or (time >= 2 * TCLK and phase < hold):
+                return VDD
+            return 0.0
+
+        columns = {"v(clk)": lambda time: clock_level(time, edges)}
+        for segment in (1, 2, 3):
+            for word in range(measure.WORDS):
+                if (segment, word) == (1, 0):
+                    columns[f"v(m{segment}_{word})"] = miss
+                elif (segment, word) == (1, 1):
+                    columns[f"v(m{segment}_{word})"] = match
+                else:
+                    columns[f"v(m{segment}_{word})"] = lambda time: 0.0
+        build(columns, 4 * TCLK, self.path)
+        return measure.read_waves(self.path)
+
+    def test_known_settle_and_hold(self):
+        settle, hold = measure.settle_and_hold(self.waves(7.0e-9, 6.0e-9, 0.3e-9), {}, VDD)
+        self.assertAlmostEqual(settle * 1e9, 3.0, delta=0.06)
+        self.assertAlmostEqual(hold * 1e9, 0.3, delta=0.06)
+
+    def test_later_miss_is_the_worst(self):
+        settle, _ = measure.settle_and_hold(self.waves(8.5e-9, 6.0e-9, 0.3e-9), {}, VDD)
+        self.assertAlmostEqual(settle * 1e9, 1.5, delta=0.06)
+        settle, _ = measure.settle_and_hold(self.waves(6.0e-9, 8.5e-9, 0.3e-9), {}, VDD)
+        self.assertAlmostEqual(settle * 1e9, 1.5, delta=0.06)
+
+
+class MarginTest(unittest.TestCase):
+    """A column of two words: word 0 holds key 0, word 1 holds key 1. Match lines fall linearly on a
+    miss, and each output falls when its line crosses the word's own trip point."""
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name) / "waves.txt"
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def waves(self, trips, match_level=1.15):
+        edges = [1, 2, 3]
+        # cycle 1 searches key 0, cycle 2 key 1; a missing line falls at 0.4 V/ns from 5.5 ns
+        missing = {0: 2, 1: 1}
+
+        def line(word):
+            def level(time):
+                cycle = int(time // TCLK)
+                phase = time - cycle * TCLK
+                if cycle == missing[word] and phase > 5.5e-9:
+                    return max(0.0, match_level - 0.4e9 * (phase - 5.5e-9))
+                return match_level
+            return level
+
+        def output(word):
+            def level(time):
+                cycle = int(time // TCLK)
+                phase = time - cycle * TCLK
+                if cycle not in (1, 2) or phase < 5.0e-9:
+                    return 0.0
+                return VDD if line(word)(time) > trips[word] else 0.0
+            return level
+
+        columns = {"v(clk)": lambda time: clock_level(time, edges)}
+        for word in (0, 1):
+            columns[f"v(ml{word})"] = line(word)
+            columns[f"v(out{word})"] = output(word)
+        build(columns, 4 * TCLK, self.path)
+        return measure.read_waves(self.path)
+
+    def case(self):
+        return {"column": [0, 1], "keys": [0, 1], "edges": [1, 2]}
+
+    def test_known_margin(self):
+        # at the sensing instant (8.5 ns) a missing line is at 1.15 - 0.4 * 3.0 = -0.05, clipped to 0
+        margin = measure.sense_margin(self.waves({0: 0.6, 1: 0.6}), self.case(), VDD)
+        self.assertAlmostEqual(margin, 0.55, delta=0.03)
+
+    def test_match_side_is_the_worst(self):
+        margin = measure.sense_margin(self.waves({0: 1.05, 1: 0.6}), self.case(), VDD)
+        self.assertAlmostEqual(margin, 0.10, delta=0.03)
+        margin = measure.sense_margin(self.waves({0: 0.6, 1: 1.05}), self.case(), VDD)
+        self.assertAlmostEqual(margin, 0.10, delta=0.03)
+
+    def test_word_without_a_miss_fails(self):
+        case = {"column": [0, 1], "keys": [0], "edges": [1]}
+        with self.assertRaises(measure.MeasureError):
+            measure.sense_margin(self.waves({0: 0.6, 1: 0.6}), case, VDD)
+
+
+class EnergyTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name) / "waves.txt"
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def waves(self, vdd_current, vddl_current):
+        edges = list(range(1, 11))
+        columns = {"v(clk)": lambda time: clock_level(time, edges),
+                   "vdd_src": lambda time: 1.2, "vddl_src": lambda time: 0.6,
+                   "i_vdd": vdd_current, "i_vddl": vddl_current}
+        build(columns, 11 * TCLK, self.path)
+        return measure.read_waves(self.path)
+
+    def test_known_power(self):
+        waves = self.waves(lambda time: 100e-6, lambda time: 50e-6)
+        case = {"clocked_edges": list(range(1, 11)), "window_edges": [2, 8]}
+        self.assertAlmostEqual(measure.search_power(waves, case, VDD), 150e-6, delta=3e-6)
+
+    def test_ratio_in_both_orders(self):
+        def burst(first, second):
+            def current(time):
+                if 2 * TCLK <= time < 5 * TCLK:
+                    return first
+                if 6 * TCLK <= time < 9 * TCLK:
+                    return second
+                return 0.0
+            return current
+
+        case = {"clocked_edges": list(range(1, 11)), "plain_window": [2, 5], "forced_window": [6, 9]}
+        waves = self.waves(burst(40e-6, 100e-6), lambda time: 0.0)
+        self.assertAlmostEqual(measure.energy_ratio(waves, case, VDD)[2], 0.40, delta=0.02)
+        waves = self.waves(burst(100e-6, 40e-6), lambda time: 0.0)
+        self.assertAlmostEqual(measure.energy_ratio(waves, case, VDD)[2], 2.50, delta=0.1)
+
+    def test_sleep_current(self):
+        waves = self.waves(lambda time: 1.5e-6 if time > 5 * TCLK else 1e-3, lambda time: 0.5e-6)
+        case = {"asleep_window_periods": [6.0, 8.0]}
+        self.assertAlmostEqual(measure.sleep_current(waves, case, TCLK), 2.0e-6, delta=0.05e-6)
+
+
+class CommandTest(unittest.TestCase):
+    def test_missing_waves_exit_non_zero(self):
+        with tempfile.TemporaryDirectory() as folder:
+            case = Path(folder) / "case.json"
+            case.write_text(json.dumps({"searches": [], "clocked_edges": []}))
+            with redirect_stderr(io.StringIO()), redirect_stdout(io.StringIO()):
+                status = measure.main(["match", str(case), "--waves", str(Path(folder) / "none.txt"), "--vdd", "1.2"])
+            self.assertEqual(status, 1)
+
+    def test_garbled_case_exits_non_zero(self):
+        with tempfile.TemporaryDirectory() as folder:
+            case = Path(folder) / "case.json"
+            case.write_text("{not json")
+            waves = build({"v(clk)": lambda time: 0.0}, 1e-9, Path(folder) / "waves.txt")
+            with redirect_stderr(io.StringIO()), redirect_stdout(io.StringIO()):
+                status = measure.main(["match", str(case), "--waves", str(waves), "--vdd", "1.2"])
+            self.assertEqual(status, 1)
+
+
+if __name__ == "__main__":
+    unittest.main()
