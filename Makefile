@@ -11,12 +11,17 @@ GENERATED = cells/cam_array.spice benches/macro_harness.inc benches/margin_colum
 
 all: rtl generated
 
-# controller for ngspice's d_cosim
-rtl: build/rtl/cam_ctrl_cosim
+# controller for ngspice's d_cosim, through Verilator
+# vlnggen takes the base name of its first .v source for the library and wants no header files in
+# its folder, so the sources are copied under .v names into a clean folder.
+rtl: build/rtl/cam_ctrl_cosim.so
 
-build/rtl/cam_ctrl_cosim: $(RTL)
-	mkdir -p build/rtl
-	iverilog -g2012 -Wall -o $@ $(RTL)
+build/rtl/cam_ctrl_cosim.so: $(RTL)
+	rm -rf build/rtl && mkdir -p build/rtl/src
+	cp rtl/cam_ctrl_cosim.sv build/rtl/src/cam_ctrl_cosim.v
+	cp rtl/cam_ctrl.sv build/rtl/src/cam_ctrl.v
+	cd build/rtl && ngspice vlnggen -- --top-module cam_ctrl_cosim src/cam_ctrl_cosim.v src/cam_ctrl.v
+	test -f $@
 
 # netlists and cases written by the generators
 generated:
@@ -32,6 +37,7 @@ check-generated:
 
 lint:
 	verilator --lint-only -Wall rtl/cam_ctrl.sv
+	verilator --lint-only -Wall --top-module cam_ctrl_cosim rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv
 
 test: rtl check-generated lint
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v

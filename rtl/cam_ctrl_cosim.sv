@@ -1,6 +1,7 @@
 // cam_ctrl for ngspice's d_cosim: its inputs and outputs as two vectors, in that order. The first node
-// of a d_cosim port list is the most significant bit. Icarus's d_cosim shim carries at most 32 bits a
-// port, so each vector is cut into 32-bit ports.
+// of a d_cosim port list is the most significant bit. The Verilator shim of d_cosim sets bits with
+// 32-bit shifts and groups ports by their C type, so each vector is cut into ports of 17 to 32 bits,
+// which keeps them in the order declared here.
 
 `timescale 1ns/1ps
 
@@ -8,10 +9,10 @@ module cam_ctrl_cosim (
     input  wire [31:0] din_2,
     input  wire [31:0] din_1,
     input  wire [23:0] din_0,
-    output wire [31:0] dout_3,
-    output wire [31:0] dout_2,
-    output wire [31:0] dout_1,
-    output wire [4:0]  dout_0
+    output wire [25:0] dout_3,
+    output wire [24:0] dout_2,
+    output wire [24:0] dout_1,
+    output wire [24:0] dout_0
 );
 
     wire [87:0]  din = {din_2, din_1, din_0};

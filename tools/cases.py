@@ -193,7 +193,10 @@ def case_func(rng, seed):
         searches.append(search_record(timeline, pattern, pattern[word]))
     drain(timeline)
     assert wake == 5
-    return timeline, pattern, searches, False, {}
+    # Latches start from the complement of the pattern, so every write must flip its cell and no
+    # latch starts metastable.
+    initial = [~word & ((1 << BITS) - 1) for word in pattern]
+    return timeline, pattern, searches, initial, {}
 
 
 def case_timing(rng, seed):
@@ -205,7 +208,7 @@ def case_timing(rng, seed):
     timeline.add(1)
     searches.append(search_record(timeline, pattern, key))
     drain(timeline)
-    return timeline, pattern, searches, True, {}
+    return timeline, pattern, searches, pattern, {}
 
 
 def flipped(rng, word, count):
@@ -225,7 +228,7 @@ def case_noise(rng, seed):
         key = flipped(rng, pattern[rng.randrange(WORDS)], rng.randrange(4))
         searches.append(search_record(timeline, pattern, key))
     drain(timeline)
-    return timeline, pattern, searches, True, {}
+    return timeline, pattern, searches, pattern, {}
 
 
 def case_power(rng, seed):
@@ -235,7 +238,7 @@ def case_power(rng, seed):
     searches = [search_record(timeline, pattern, rng.randrange(1 << BITS)) for _ in range(24)]
     drain(timeline)
     first = searches[0]["edge"]
-    return timeline, pattern, searches, True, {"window_edges": [first + 3, first + 24]}
+    return timeline, pattern, searches, pattern, {"window_edges": [first + 3, first + 24]}
 
 
 def case_ratio(rng, seed):
@@ -255,7 +258,7 @@ def case_ratio(rng, seed):
         windows.append([record["edge"], record["edge"] + 3])
         timeline.add(2)
     drain(timeline, 2)
-    return timeline, pattern, searches, True, {"plain_window": windows[0], "forced_window": windows[1]}
+    return timeline, pattern, searches, pattern, {"plain_window": windows[0], "forced_window": windows[1]}
 
 
 def case_sleep(rng, seed):
@@ -273,7 +276,7 @@ def case_sleep(rng, seed):
     drain(timeline)
     # current is averaged over the last 20 ns of the 40 ns asleep, in units of the clock period
     stop = release - 0.5
-    return timeline, pattern, searches, True, {"release_edge": release,
+    return timeline, pattern, searches, pattern, {"release_edge": release,
                                                 "asleep_window_periods": [stop - 2.0, stop]}
 
 
@@ -319,11 +322,10 @@ def write_all(folder):
     for bench, builder in CASES.items():
         seed = SEEDS[bench]
         rng = random.Random(seed)
-        timeline, pattern, searches, preloaded, extra = builder(rng, seed)
+        timeline, pattern, searches, initial, extra = builder(rng, seed)
         (folder / f"{bench}.stim.sp").write_text(stimulus(timeline, seed))
-        if preloaded:
-            (folder / f"{bench}.ic.sp").write_text(preload(pattern, seed))
-        record = expected(bench, seed, timeline, pattern, searches, preloaded=preloaded, **extra)
+        (folder / f"{bench}.ic.sp").write_text(preload(initial, seed))
+        record = expected(bench, seed, timeline, pattern, searches, initial=initial, **extra)
         (folder / f"{bench}.json").write_text(json.dumps(record, indent=1) + "\n")
     seed = SEEDS["margin"]
     preload_text, keys_text, record = margin_column(random.Random(seed), seed)

@@ -134,7 +134,7 @@ def harness():
     lines.append("* clock and the match lines are sampled together and the array never starts early.")
     lines.append(".model ctrl_adc adc_bridge in_low={0.5*vdd} in_high={0.5*vdd} rise_delay=0.45n fall_delay=0.45n")
     lines.append(".model ctrl_dac dac_bridge out_low=0 out_high={vdd} out_undef={0.5*vdd} t_rise=100p t_fall=100p")
-    lines.append('.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cam_ctrl_cosim"] delay=1p')
+    lines.append('.model ctrl_rtl d_cosim simulation="$ROOT/build/rtl/cam_ctrl_cosim.so" delay=1p')
     inputs = ["clk"] + [f"u_{name}" for name in USER_INPUTS] + MATCH_INPUTS
     outputs = STATUS_OUTPUTS + ARRAY_OUTPUTS
     lines.append(wrap(["actrl_in", "["] + inputs + ["]", "["] + [f"d_{name}" for name in inputs] + ["]", "ctrl_adc"]))

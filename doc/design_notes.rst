@@ -1,0 +1,95 @@
+Design notes
+============
+
+Each failure met while building the macro, with its cause and the fix. Figures are from the
+schematic unless a note says otherwise.
+
+Macro and benches
+-----------------
+
+Controller seen as stuck in reset
+   The first d_cosim wrapper carried 88 inputs and 101 outputs as two vectors. Icarus's d_cosim
+   shim holds one 32-bit word a port, so every bit above 31 was dropped and the array never saw
+   ``asleep`` fall. The wrapper now cuts both vectors into 32-bit ports.
+
+Array running from its decoupling capacitors
+   ``cam_array`` was first a subcircuit with 134 ports. ngspice silently leaves every port beyond
+   the 101st unconnected, so vdd and vddl inside the array were tied to nothing and the array
+   drained its 5 pF of MIM capacitance (its high level fell from 1.2 V to 0.8 V over three
+   cycles). The array is now a netlist fragment whose nets carry the port names.
+
+Controller outputs unknown at start
+   The controller's registers had synchronous resets, so their outputs stayed unknown until the
+   first clock edge and the bridges drove mid-rail enables into the array. Every register is now
+   reset asynchronously by the synchronised reset.
+
+Macro benches too slow
+   A 20 ps output step also capped ngspice's time step, and the XSPICE bridges cut trtol to 1 for
+   the whole circuit. The macro ran about 5 ns of simulated time a CPU-minute. The benches now use
+   a 0.5 ns output step, the configuration restores trtol 7 (``set xtrtol=7``) and runs KLU with
+   reltol 1e-3, which gives about 20 ns a CPU-minute.
+
+Time step too small with KLU
+   With KLU at the default reltol, vntol and abstol the func bench stopped at 35 ns on a 6e-22 s
+   step. vntol of 10 uV and abstol of 10 pA cured it at the same speed.
+
+Write driver sized for a stronger load than it has
+   The first write driver had 2 um pull-down stacks. A 16-word bit line falls below 10% in
+   0.6 ns with 0.3 um stacks at sf_cold, so the stacks were cut to that, which also lightens the
+   data and wen buffers. The bit-line current in sleep (10 nA a column at ff_hot) comes mostly from
+   the access devices of the cells that hold a zero, not from the driver.
+
+Kit flip-flop leakage
+   A transient on transistors gives 31 nA for one ``sg13g2_dfrbp_1`` at ff_hot with its clock
+   stopped (0.76 nA at tt), against the 5 to 10 nA that the plan took from the kit's Liberty. About
+   100 controller flip-flops would draw 3.1 uA, above the 2 uA sleep row on their own. The
+   controller must shed flip-flops before its synthesised netlist enters the sleep bench.
+
+Match-line segment
+------------------
+
+Trip point near ground
+   With 0.3 um compare stacks and a minimum sense inverter, the match line was below 100 mV when
+   the output crossed half supply, so a one-bit miss had no margin. The sense inverter is skewed
+   (1 um pmos over 0.15 um nmos), the output's miss pull-down is 1 um and the stacks are 0.2 um,
+   which puts the trip point between 190 mV and 420 mV.
+
+Keeper too strong
+   At 0.15/0.13 um the keeper carried up to half a miss stack's current at mid-rail. It is now
+   0.15/0.5 um, which still holds a full match and leaves a ten times wider keeper unable to let a
+   one-bit miss through.
+
+Hold at ff_hot
+   The sensed output fell 0.22 ns after the capturing edge at ff_hot, because the precharge clock
+   arrives two gate delays after the edge. A long (0.5 um) pull-down from ``pre`` gives 0.27 ns.
+
+Energy of a miss
+   A missing word costs 39 fJ a cycle at tt against the plan's 20 fJ. The output must be low in
+   precharge and high on a match, and the sense amplifier has no other timing input, so the output
+   pulses high on every miss before the line discharges. This budget is still open.
+
+Search-line driver and receiver
+-------------------------------
+
+Driver leakage
+   The first driver (1.5 um pull-ups, 0.5 um logic, minimum-length pmos) drew 18 nA at ff_hot in
+   sleep. Logic went to 0.3 um and every pmos to 0.25 um length, giving 2.9 nA. A longer nmos
+   leaks more in this kit, so the nmos stay at 0.13 um.
+
+Stack nodes pumped below ground
+   With the enable device at the ground end of a stack, en falling pulled the inner node to about
+   -0.25 V, and the stack then drew up to 16 nA for over 20 ns after sleep entry. The enable
+   device now sits at the output end, in the driver and in the receiver.
+
+Receiver internal energy
+   Driving the tail and resets from a NOR of clk and the inverted enable toggled two internal
+   nodes every cycle, 57 fJ at tt against a 34 fJ local line. The tail is now an enable pmos above
+   a clock pmos, with the resets on clk and the inverted enable, which gives 24 fJ.
+
+Receiver nodes floating in sleep
+   The tail and latch nodes floated while en was low and decayed through subthreshold current for
+   over 100 ns, drawing several nA. Every latch node is now grounded while en is low.
+
+Receiver too slow at ss_cold
+   A 0.25 um local-line pull-down and a 0.15 um gate pull-up left a line above 10% of vdd 1 ns
+   into precharge and failed one mismatch sample. 0.5 um and 0.3 um fixed both.

@@ -1,0 +1,124 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it. Each finding below
+was shown with a failing case, and the plan was changed where the table says so. Cases 13 to 15
+came from a second reading of the plan and were checked against the design as it now stands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 27 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 1
+     - With force held as a level, segments two and three evaluate in all three cycles of the
+       energy window, so the forced reference holds nine segment evaluations and the ratio reads
+       17% where it is about 44%. A receiver that ignores its enable then passes the 60% row. The
+       ratio also moved with the order of the two searches.
+     - serious
+     - force is taken with its search and travels down the pipeline (``force1`` to ``force3`` in
+       ``cam_ctrl``). Each measured search follows two idle cycles and the same preceding key, and
+       its window runs from its own edge n to n+3.
+     - ratio bench (``tests/cases/ratio.json`` holds both windows). The planted receiver-enable
+       fault is not built yet and is listed in ``signoff/pending``.
+   * - 2
+     - A planted fault that ungates the precharge from en changes nothing, because the column's
+       precharge clock is already off when no word of the column is enabled.
+     - serious
+     - The planted circuit fault ties the segment-two receivers' enable high instead.
+     - Not built yet, listed in ``signoff/pending`` as a fault that must fail the energy ratio row.
+   * - 3
+     - The CPU tally left out reset cycles, fault reruns and the layout rows, and the macro benches
+       would reach signoff's 30-minute default time-out.
+     - serious
+     - Every macro bench sets ``minutes = 60``. Every run starts with two reset cycles and a wake.
+     - Measured bench costs are in ``doc/cpu.rst``.
+   * - 4
+     - Sleep current: about 100 controller flip-flops at ff_hot and a clock running at 100 MHz
+       together exceed the 2 uA row.
+     - serious
+     - The outer clock stops in sleep, and the controller is the first lever. A kit
+       ``sg13g2_dfrbp_1`` leaks 31 nA at ff_hot on transistors (``blk_flop``), three times the
+       plan's figure, so 100 flip-flops alone would draw 3.1 uA.
+     - sleep bench (clock stopped); ``blocks:flop_leak``. The synthesised controller in the sleep
+       bench is not built yet and is listed.
+   * - 5
+     - A latch clock gate enabled by a register clocked on the edge it gates loses the first
+       precharge after wake and the segment-two precharge after a cycle without a hit.
+     - serious
+     - No clock gate is enabled by a register clocked on its own edge. The column precharge gates
+       are plain ``sg13g2_and2_1`` cells, and the receivers evaluate on the ungated array clock.
+     - func and noise (both have an idle cycle inside the search stream), sleep bench (a search on
+       the first edge after wake) at every corner.
+   * - 6
+     - rxen made inside the RTL has no delay, so every bench would start precharge 1.4 ns early.
+     - moderate
+     - rxen is built in ``cam_array`` from kit OR4 cells, and every d_cosim bridge delays by
+       0.45 ns.
+     - timing bench at ss_cold.
+   * - 7
+     - The nmos pull-up of the search-line driver stops near vdd less its threshold, so 90% of vddl
+       by 3.0 ns fails at the slow-nmos corners.
+     - moderate
+     - Budget of 0.35 V by 3.0 ns at ss_cold and sf_cold with vdd 50 mV low. The receiver must
+       resolve 0.35 V with mismatch.
+     - ``blocks:driver_rise_slow`` and ``blocks:driver_level`` at ss_cold and sf_cold;
+       ``blocks:receiver_decisions_mismatch`` (10 samples at ss_cold with a 0.35 V input).
+   * - 8
+     - The 25 MHz noise is locked 4:1 to the clock. Starting at zero, its edges all fall in
+       precharge and never disturb evaluation.
+     - moderate
+     - The square wave's edges start at an evaluate edge.
+     - noise bench (``benches/noise.sp``, source delay 6.5 clock periods).
+   * - 9
+     - Under force the vector would be segment three alone, so a word matching only segments two
+       and three reads a match. Force released in flight, or held through sleep entry, does the
+       same.
+     - moderate
+     - ``match = m3 & hit2`` with ``hit2 = m2 & hit1``; force travels with its search; force is
+       masked outside the awake state.
+     - RTL as built. The logic bench with force cases is not built yet and is listed.
+   * - 10
+     - Without a reset port the controller could start unknown and drive mid-rail enables.
+     - moderate
+     - ``rst_n`` asserts at once and releases on a clock edge, every register is reset by the
+       synchronised reset, and reset leaves the macro asleep.
+     - Every macro bench starts with two reset cycles and a wake. The reset test in Icarus is not
+       built yet and is listed.
+   * - 11
+     - At 150 MHz each evaluate stage needs about 35% more speed.
+     - moderate
+     - Both halves budgeted.
+     - ``settle_margin_150mhz`` stretch row (timing bench at a 6.667 ns period).
+   * - 12
+     - A configuration of kind analog has no locked limits of its own name.
+     - rejected
+     - None needed: the lock check only notes an unlocked configuration.
+     -
+   * - 13
+     - At ff_hot a full match is forced low by the next precharge two gate delays after the
+       capturing edge, while the controller's registers see that edge only after their clock tree,
+       so they could capture a zero.
+     - serious
+     - The hold of the sensed outputs is measured at every corner and must leave the controller
+       0.2 ns. The flow's input delay on ``m1`` to ``m3`` will be set from the smallest figure.
+     - ``match_hold`` row (timing bench at every corner); ``blocks:segment_hold``. The flow is not
+       built yet and is listed.
+   * - 14
+     - A write and a search on the same edge are both taken. The word line then opens while
+       segment one evaluates, and the word matches neither its old nor its new data.
+     - serious
+     - A write is refused on any edge that takes a search, and while a search is in flight.
+       ``ready`` is high exactly when a write would be taken.
+     - RTL as built. The logic bench case is not built yet and is listed.
+   * - 15
+     - sleep released between sleep entry and ``asleep`` drops a search issued on the release
+       edge.
+     - serious
+     - A low sleep during the drain abandons the entry, and the search of that edge is taken.
+     - RTL as built. The logic bench case (release at every edge from s+1 to asleep) is not built
+       yet and is listed.
