@@ -7,7 +7,7 @@ CORNER ?= tt
 RTL = rtl/cam_ctrl.sv rtl/cam_ctrl_cosim.sv
 GENERATED = cells/cam_array.spice benches/macro_harness.inc benches/margin_column.inc
 
-.PHONY: all rtl generated check-generated lint test func signoff clean
+.PHONY: all rtl generated check-generated lint test func logic signoff clean
 
 all: rtl generated
 
@@ -52,3 +52,9 @@ signoff: all
 
 clean:
 	rm -rf build
+
+# controller bench in Icarus, with its reset test
+logic:
+	mkdir -p build/logic
+	iverilog -g2012 -o build/logic/logic_tb benches/logic_tb.sv rtl/cam_ctrl.sv
+	vvp -n build/logic/logic_tb

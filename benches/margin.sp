@@ -16,7 +16,7 @@ vs_drven s_drven 0 {vdd}
 
 .save v(clk) v(xw0.ml) v(xw1.ml) v(xw2.ml) v(xw3.ml) v(xw4.ml) v(xw5.ml)
 + v(out0) v(out1) v(out2) v(out3) v(out4) v(out5)
-.tran 0.5n {5.1*tclk}
+.tran 0.5n {4.1*tclk}
 
 .control
 run

@@ -81,14 +81,15 @@ came from a second reading of the plan and were checked against the design as it
      - moderate
      - ``match = m3 & hit2`` with ``hit2 = m2 & hit1``; force travels with its search; force is
        masked outside the awake state.
-     - RTL as built. The logic bench with force cases is not built yet and is listed.
+     - logic bench (``benches/logic_tb.sv``): force toggles at random through the stream and through
+       sleep entry, and the bench checks the match vector and every segment enable each cycle.
    * - 10
      - Without a reset port the controller could start unknown and drive mid-rail enables.
      - moderate
      - ``rst_n`` asserts at once and releases on a clock edge, every register is reset by the
        synchronised reset, and reset leaves the macro asleep.
-     - Every macro bench starts with two reset cycles and a wake. The reset test in Icarus is not
-       built yet and is listed.
+     - Every macro bench starts with two reset cycles and a wake; the reset test of the logic bench
+       counts unknown outputs after two edges in reset (``logic_reset_unknowns``).
    * - 11
      - At 150 MHz each evaluate stage needs about 35% more speed.
      - moderate
@@ -114,11 +115,12 @@ came from a second reading of the plan and were checked against the design as it
      - serious
      - A write is refused on any edge that takes a search, and while a search is in flight.
        ``ready`` is high exactly when a write would be taken.
-     - RTL as built. The logic bench case is not built yet and is listed.
+     - logic bench: one edge in twenty asks for a write and a search together, and the bench checks
+       ``ready``, the stored words and every later match vector.
    * - 15
      - sleep released between sleep entry and ``asleep`` drops a search issued on the release
        edge.
      - serious
      - A low sleep during the drain abandons the entry, and the search of that edge is taken.
-     - RTL as built. The logic bench case (release at every edge from s+1 to asleep) is not built
-       yet and is listed.
+     - logic bench: sleep episodes are released after 1 to 8 edges in turn, so every edge from s+1
+       to past ``asleep`` is tried, with searches on the release edges.

@@ -300,10 +300,10 @@ def margin_column(rng, seed):
             lines.append(f".ic v({true_node})={{{level}*vdd}} v({comp_node})={{{1 - level}*vdd}}")
     keys_lines = []
     for bit in range(SEGMENT_BITS):
-        levels = [0] + [(searched >> bit) & 1 for searched in keys] + [(keys[-1] >> bit) & 1]
+        levels = [(searched >> bit) & 1 for searched in keys] + [(keys[-1] >> bit) & 1]
         keys_lines.append(pwl(f"s_key{bit}", levels, register_output))
     record = {"bench": "margin", "seed": seed, "column": words, "keys": keys,
-              "edges": [2, 3, 4], "mask": mask}
+              "edges": [1, 2, 3], "mask": mask}
     return "\n".join(lines) + "\n", "\n".join([HEADER.format(seed=seed).rstrip()] + keys_lines) + "\n", record
 
 

@@ -1,0 +1,66 @@
+Bench costs
+===========
+
+Each macro bench runs one ngspice process on one thread. The figures below are the CPU time of
+``signoff sim signoff/cam.toml BENCH --corner tt`` (user time of the command, which includes the
+measurement script), taken while seven or eight such runs shared the eight cores of the machine, so
+a run alone is somewhat faster. All are schematic runs with the controller as RTL in d_cosim
+(Verilator), with the simulator settings of ``signoff/cam.toml``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Simulated time
+     - CPU at tt
+     - Rate
+     - Runs in a sign-off
+   * - func
+     - 430 ns
+     - 1694 s
+     - 15.2 ns a CPU-minute
+     - 5 corners
+   * - timing
+     - 130 ns
+     - 407 s
+     - 19.2 ns a CPU-minute
+     - 5 corners at 100 MHz, ss_cold at 150 MHz
+   * - noise
+     - 340 ns
+     - 1383 s
+     - 14.8 ns a CPU-minute
+     - 5 corners
+   * - power
+     - 330 ns
+     - 1308 s
+     - 15.1 ns a CPU-minute
+     - tt
+   * - ratio
+     - 190 ns
+     - 757 s
+     - 15.1 ns a CPU-minute
+     - tt
+   * - sleep
+     - 220 ns
+     - 640 s
+     - 20.6 ns a CPU-minute (40 ns of it asleep)
+     - 5 corners
+   * - margin (one sample, one segment column)
+     - 51 ns
+     - 80 s
+     - 38 ns a CPU-minute
+     - 20 samples at tt and at ss_cold (41 ns a sample since)
+   * - rate_flops (the power bench with 100 kit flip-flops)
+     - 330 ns
+     - 2344 s
+     - 8.4 ns a CPU-minute
+     - not in a sign-off
+
+The macro runs about 15 ns of simulated time a CPU-minute with the controller as RTL, against the
+plan's 15, and about 8.4 with a controller-sized load of 100 transistor-level ``sg13g2_dfrbp_1``
+flip-flops (``rate_flops``), against the plan's 7. The block benches of ``signoff/blocks.toml`` took
+31 CPU-minutes in all (one ``signoff run`` on six cores, 14 minutes of wall time).
+
+A kit ``sg13g2_dfrbp_1`` leaks 31.0 nA at ff_hot (1.32 V, 85 C) and 0.76 nA at tt, from a
+transient on transistors with its clock stopped and a one stored (``blk_flop``, run with
+``signoff sim signoff/blocks.toml blk_flop``).
