@@ -6,9 +6,12 @@ cam16x15 margin: one segment-one column, match-line distance from each sense amp
 vvdd vdd_src 0 {vdd}
 vvddl vddl_src 0 {vddl}
 vs_clk s_clk 0 pulse(0 {vdd} {tclk-50p} 100p 100p {tclk/2-100p} {tclk})
-vs_run s_run 0 {vdd}
-vs_en1 s_en1 0 {vdd}
-vs_drven s_drven 0 {vdd}
+* The column starts disabled, as after reset, and wakes half a period before the first edge. Enabled
+* from time zero, its receivers would start in evaluation at their metastable point, where the
+* operating point fails at ss_cold.
+vs_run s_run 0 pwl(0 0 {0.5*tclk} 0 {0.5*tclk+100p} {vdd})
+vs_en1 s_en1 0 pwl(0 0 {0.5*tclk} 0 {0.5*tclk+100p} {vdd})
+vs_drven s_drven 0 pwl(0 0 {0.5*tclk} 0 {0.5*tclk+100p} {vdd})
 
 .include $ROOT/benches/margin_column.inc
 .include $ROOT/tests/cases/margin.keys.sp

@@ -63,4 +63,5 @@ flip-flops (``rate_flops``), against the plan's 7. The block benches of ``signof
 
 A kit ``sg13g2_dfrbp_1`` leaks 31.0 nA at ff_hot (1.32 V, 85 C) and 0.76 nA at tt, from a
 transient on transistors with its clock stopped and a one stored (``blk_flop``, run with
-``signoff sim signoff/blocks.toml blk_flop``).
+``signoff sim signoff/blocks.toml blk_flop``). With a zero stored it leaks 22.2 nA at ff_hot (the
+same deck with its data input tied low, run once outside the configuration).

@@ -28,13 +28,31 @@ is synthesisable SystemVerilog.
 
 ## Results
 
-Every figure below is from the schematic (transistor-level blocks with estimated wire loads, the
-controller as RTL in ngspice's d_cosim), at the corner named, from the `signoff sim` run of the bench
-named. No block is drawn yet. The full table at every corner is in the sign-off report.
+Every figure below is from the schematic: transistor-level blocks with estimated wire loads, and the
+controller as RTL in ngspice's d_cosim (Verilator). Each comes from `signoff sim signoff/cam.toml
+BENCH --corner CORNER` of the bench named, at the corner named; the worst corner is given where a
+row holds at every corner. No block is drawn yet, so no figure is from an extracted layout.
 
-| Row | Limit | Figure | Corner | Run |
+| Row | Limit | Figure | Corner | Bench |
 |---|---|---|---|---|
-| func_typical: wrong match bits, write then search | 0 | pending | tt | func |
+| func_typical, func_corners: wrong match bits after writing and searching | 0 | 0 of 256 at every corner | all five | func |
+| settle_margin: sensed output settled before its capturing edge, 100 MHz | at least 1.5 ns | 3.58 ns | ss_cold | timing |
+| settle_margin_150mhz (stretch) | at least 1.5 ns | 1.91 ns | ss_cold | timing |
+| sense_margin: match line from the trip point at the sensing instant | at least 100 mV | 228 mV (2 samples) | ss_cold | margin |
+| sense_margin | at least 100 mV | 365 mV (2 samples) | tt | margin |
+| noise_wrong_bits: 24 searches with 100 mV of supply noise | 0 | 0 of 384 | tt, ss_cold, ff_hot | noise |
+| search_power: random keys against random data | at most 0.4 mW | 0.131 mW | tt | power |
+| energy_ratio: key missing every word in segment one, plain against forced | at most 60% | 44.9% | tt | ratio |
+| energy_ratio_stretch | at most 45% | 44.9% | tt | ratio |
+| sleep_current, both rails, data retained | at most 2 uA | 0.87 uA, array only | ff_hot | sleep |
+| wake_cycles: first edge after release to a correct vector | at most 5 | 3 | tt, ss_cold, ff_hot | sleep |
+| sleep_retention: wrong bits after wake | 0 | 0 | tt, ss_cold, ff_hot | sleep |
+| match_hold (own row): sensed output valid after its edge, less 0.2 ns | at least 0 ns | 0.20 ns | ff_hot | timing |
+| logic_failures, logic_checks, logic_reset_unknowns | 0, at least 1000, 0 | 0, 28953, 0 | none (Icarus) | logic |
+
+The sleep current does not yet hold the controller, which still runs as RTL, and a kit flip-flop
+leaks 22 to 31 nA at ff_hot. The model, the controller's flow and the layout are not built yet.
+Every row not met, and every part not built, stands in `signoff/pending` with its reason.
 
 ## Use
 
