@@ -40,7 +40,7 @@ row holds at every corner. No block is drawn yet, so no figure is from an extrac
 | settle_margin_150mhz (stretch) | at least 1.5 ns | 1.91 ns | ss_cold | timing |
 | sense_margin: match line from the trip point at the sensing instant | at least 100 mV | 228 mV (2 samples) | ss_cold | margin |
 | sense_margin | at least 100 mV | 365 mV (2 samples) | tt | margin |
-| noise_wrong_bits: 24 searches with 100 mV of supply noise | 0 | 0 of 384 | tt, ss_cold, ff_hot | noise |
+| noise_wrong_bits: 24 searches with 100 mV of supply noise | 0 | 0 of 384 at every corner | all five | noise |
 | search_power: random keys against random data | at most 0.4 mW | 0.131 mW | tt | power |
 | energy_ratio: key missing every word in segment one, plain against forced | at most 60% | 44.9% | tt | ratio |
 | energy_ratio_stretch | at most 45% | 44.9% | tt | ratio |
