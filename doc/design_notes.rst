@@ -12,6 +12,13 @@ Controller seen as stuck in reset
    shim holds one 32-bit word a port, so every bit above 31 was dropped and the array never saw
    ``asleep`` fall. The wrapper now cuts both vectors into 32-bit ports.
 
+Controller bridge stepping back in time
+   With Icarus behind d_cosim, a rejected analog time step after a controller event made the shim
+   print "Error: time reversal" (by up to 60 ps), which voids the run. The controller now runs
+   through Verilator (``ngspice vlnggen``), whose shim evaluates on input changes and keeps no
+   time of its own. Verilator's shim also sets bits with 32-bit shifts and orders ports by their C
+   type, so the wrapper's ports are 17 to 32 bits wide. Icarus still runs the controller bench.
+
 Array running from its decoupling capacitors
    ``cam_array`` was first a subcircuit with 134 ports. ngspice silently leaves every port beyond
    the 101st unconnected, so vdd and vddl inside the array were tied to nothing and the array
@@ -27,11 +34,22 @@ Macro benches too slow
    A 20 ps output step also capped ngspice's time step, and the XSPICE bridges cut trtol to 1 for
    the whole circuit. The macro ran about 5 ns of simulated time a CPU-minute. The benches now use
    a 0.5 ns output step, the configuration restores trtol 7 (``set xtrtol=7``) and runs KLU with
-   reltol 1e-3, which gives about 20 ns a CPU-minute.
+   reltol 1e-3, which gives 15 to 20 ns a CPU-minute (see the bench costs).
 
-Time step too small with KLU
-   With KLU at the default reltol, vntol and abstol the func bench stopped at 35 ns on a 6e-22 s
-   step. vntol of 10 uV and abstol of 10 pA cured it at the same speed.
+Time step too small at 35 ns
+   With KLU and reltol 1e-3 the func bench stopped at 35 ns on a time step of 6e-22 s, with the
+   default vntol and abstol and again with 10 uV and 10 pA. Its latches had no preload and started
+   metastable (see below); with the preload it runs at every corner.
+
+Margin column failing its operating point at ss_cold
+   The segment column of the margin bench had its receivers enabled from time zero, so the
+   operating point started them in evaluation at their metastable point, and with mismatch at
+   ss_cold it failed ("singular matrix" at a compare-stack node). The column now starts disabled,
+   as after reset, and wakes half a period before the first edge.
+
+Func latches starting metastable
+   The func bench first started with no preload, so every latch began at its operating point. The
+   latches now start from the complement of the pattern, which also makes every write flip its cell.
 
 Write driver sized for a stronger load than it has
    The first write driver had 2 um pull-down stacks. A 16-word bit line falls below 10% in
