@@ -7,7 +7,7 @@ CORNER ?= tt
 RTL = rtl/cam_ctrl.sv rtl/cam_ctrl_cosim.sv
 GENERATED = cells/cam_array.spice benches/macro_harness.inc benches/margin_column.inc
 
-.PHONY: all rtl generated check-generated lint test func logic signoff clean
+.PHONY: all rtl generated check-generated lint test func logic signoff clean noise-phases
 
 all: rtl generated
 
@@ -58,3 +58,8 @@ logic:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/logic_tb benches/logic_tb.sv rtl/cam_ctrl.sv
 	vvp -n build/logic/logic_tb
+
+# Outside CI: the noise bench with the wave's edges at five phases of the cycle, at ss_cold and
+# ff_hot (10 runs, about 5 CPU-hours). Results go in the design notes' noise phase record.
+noise-phases: all
+	$(SIGNOFF) run benches/sweeps/noise_phases.toml

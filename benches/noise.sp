@@ -3,10 +3,11 @@ cam16x15 noise: 24 searches of a preloaded pattern with a 25 MHz square wave on 
 .param tclk=10n
 
 * supplies
-* 100 mV peak to peak with 1 ns edges, locked 4:1 to the clock. Its edges start at an evaluate edge
-* (the falling clock edge of cycle 6), because edges that all land in precharge would never disturb
-* the evaluate window.
-vvdd vdd_src 0 pulse({vdd-0.05} {vdd+0.05} {6.5*tclk} 1n 1n {2*tclk-1n} {4*tclk})
+* 100 mV peak to peak with 1 ns edges, locked 4:1 to the clock, so every edge lands at one phase of
+* the cycle: noise_phase, as a fraction of the period after the rising edge, from cycle 6 on. The
+* phase here is the worst of the sweep in the noise phase record (make noise-phases).
+.param noise_phase=0.5
+vvdd vdd_src 0 pulse({vdd-0.05} {vdd+0.05} {(6+noise_phase)*tclk} 1n 1n {2*tclk-1n} {4*tclk})
 vvddl vddl_src 0 {vddl}
 
 .include $ROOT/cells/cam_array.spice
