@@ -4,7 +4,7 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
-RTL = rtl/cam_ctrl.sv rtl/cam_ctrl_cosim.sv
+RTL = rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv rtl/cam_ctrl_aon.sv rtl/cam_ctrl_core.sv
 GENERATED = cells/cam_array.spice benches/macro_harness.inc benches/margin_column.inc
 
 .PHONY: all rtl generated check-generated lint test func logic signoff clean
@@ -18,9 +18,8 @@ rtl: build/rtl/cam_ctrl_cosim.so
 
 build/rtl/cam_ctrl_cosim.so: $(RTL)
 	rm -rf build/rtl && mkdir -p build/rtl/src
-	cp rtl/cam_ctrl_cosim.sv build/rtl/src/cam_ctrl_cosim.v
-	cp rtl/cam_ctrl.sv build/rtl/src/cam_ctrl.v
-	cd build/rtl && ngspice vlnggen -- --top-module cam_ctrl_cosim src/cam_ctrl_cosim.v src/cam_ctrl.v
+	for file in $(RTL); do cp $$file build/rtl/src/$$(basename $$file .sv).v; done
+	cd build/rtl && ngspice vlnggen -- --top-module cam_ctrl_cosim $(patsubst rtl/%.sv,src/%.v,$(RTL))
 	test -f $@
 
 # netlists and cases written by the generators
@@ -36,8 +35,10 @@ check-generated:
 	diff -r tests/cases build/generated/cases
 
 lint:
-	verilator --lint-only -Wall rtl/cam_ctrl.sv
-	verilator --lint-only -Wall --top-module cam_ctrl_cosim rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv
+	verilator --lint-only -Wall --top-module cam_ctrl_aon rtl/cam_ctrl_aon.sv
+	verilator --lint-only -Wall --top-module cam_ctrl_core rtl/cam_ctrl_core.sv
+	verilator --lint-only -Wall --top-module cam_ctrl rtl/cam_ctrl.sv rtl/cam_ctrl_aon.sv rtl/cam_ctrl_core.sv
+	verilator --lint-only -Wall --top-module cam_ctrl_cosim $(RTL)
 
 test: rtl check-generated lint
 	$(PYTHON) -m unittest discover -s tests -p 'test_*.py' -v
@@ -56,5 +57,5 @@ clean:
 # controller bench in Icarus, with its reset test
 logic:
 	mkdir -p build/logic
-	iverilog -g2012 -o build/logic/logic_tb benches/logic_tb.sv rtl/cam_ctrl.sv
+	iverilog -g2012 -o build/logic/logic_tb benches/logic_tb.sv rtl/cam_ctrl.sv rtl/cam_ctrl_aon.sv rtl/cam_ctrl_core.sv
 	vvp -n build/logic/logic_tb

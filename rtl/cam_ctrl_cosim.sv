@@ -10,13 +10,13 @@ module cam_ctrl_cosim (
     input  wire [31:0] din_1,
     input  wire [23:0] din_0,
     output wire [25:0] dout_3,
-    output wire [24:0] dout_2,
-    output wire [24:0] dout_1,
+    output wire [25:0] dout_2,
+    output wire [25:0] dout_1,
     output wire [24:0] dout_0
 );
 
     wire [87:0]  din = {din_2, din_1, din_0};
-    wire [100:0] dout;
+    wire [102:0] dout;
     assign {dout_3, dout_2, dout_1, dout_0} = dout;
 
     wire        clk, rst_n, search, force_all, write, sleep;
@@ -26,16 +26,19 @@ module cam_ctrl_cosim (
     assign {clk, rst_n, search, force_all, write, sleep, key, addr, data, m1, m2, m3} = din;
 
     wire [15:0] match, en2, en3, wl;
-    wire        match_valid, ready, asleep, drven, run, en1, wen;
+    wire        match_valid, ready, asleep, drven, run, en1, wen, iso, on;
     wire [14:0] akey, wdata;
-    assign dout = {match, match_valid, ready, asleep, akey, drven, run, en1, en2, en3, wl, wdata, wen};
+    assign dout = {match, match_valid, ready, asleep, akey, drven, run, en1, en2, en3, wl, wdata, wen,
+                   iso, on};
 
+    // These benches have no header, so pgood follows on.
     cam_ctrl ctrl (
         .clk(clk), .rst_n(rst_n),
         .search(search), .key(key), .force_all(force_all), .write(write), .addr(addr), .data(data),
         .sleep(sleep), .match(match), .match_valid(match_valid), .ready(ready), .asleep(asleep),
         .m1(m1), .m2(m2), .m3(m3), .akey(akey), .drven(drven), .run(run), .en1(en1),
-        .en2(en2), .en3(en3), .wl(wl), .wdata(wdata), .wen(wen)
+        .en2(en2), .en3(en3), .wl(wl), .wdata(wdata), .wen(wen),
+        .pgood(on), .on(on), .iso(iso)
     );
 
 endmodule
