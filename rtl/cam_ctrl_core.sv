@@ -4,8 +4,8 @@
 // cycle n, key bits 9:5 and en2 = hit1 during n+1, key bits 14:10 and en3 = hit2 during n+2, and
 // registers match = m3 & hit2 at n+3. force travels with its search and switches segments two and
 // three on for every word in that search's own cycles only. Each register group is clocked only when
-// it has something to load. The core holds nothing once the pipeline has drained, so it loses its rail
-// in sleep and comes back through the reset that cam_ctrl_aon gives it.
+// it has something to load, and the core loses its rail in sleep and comes back through the reset that
+// cam_ctrl_aon gives it.
 
 `timescale 1ns/1ps
 
