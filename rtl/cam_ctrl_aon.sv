@@ -56,9 +56,10 @@ module cam_ctrl_aon (
         else     power_good <= 1'b1;
 
     // The core's reset is released either just after a clock edge (rst_n) or by the latched pgood with
-    // the clock stopped, before the first edge of a wake. An edge that comes too early and meets that
-    // release can lose the search in the core or here, but the core counts a search only if run was high
-    // through its first cycle, so either way it is dropped and never answered with a wrong vector.
+    // the clock stopped, before the first edge of a wake. An edge before that release is refused on both
+    // sides. An edge that meets it breaks the recovery time of the core's flip-flops, which is why the
+    // first edge must come t_wake after sleep falls. Even then a wake refused here drops the core's
+    // search, because the core counts a search only if run was high through its first cycle.
     assign core_rst_n = reset_n && power_good;
 
     // wake decision, shared with the core
