@@ -20,10 +20,15 @@ Controller bridge stepping back in time
    type, so the wrapper's ports are 17 to 32 bits wide. Icarus still runs the controller bench.
 
 Array running from its decoupling capacitors
-   ``cam_array`` was first a subcircuit with 134 ports. ngspice silently leaves every port beyond
-   the 101st unconnected, so vdd and vddl inside the array were tied to nothing and the array
-   drained its 5 pF of MIM capacitance (its high level fell from 1.2 V to 0.8 V over three
-   cycles). The array is now a netlist fragment whose nets carry the port names.
+   ``cam_array`` was first a subcircuit with 134 ports, and the array's high levels fell from
+   1.2 V to 0.8 V over three cycles. This was first put down to ngspice dropping ports beyond the
+   101st, and the array became a netlist fragment. The real cause is narrower: ngspice 45 turns a
+   formal port of a subcircuit with 100 or more ports into a parameter reference when its name is
+   also a ``.param``, and ``vdd`` and ``vddl`` are both. The ports became nodes named ``{vdd}`` and
+   ``{vddl}`` inside the array, tied to nothing. A subcircuit of 99 ports, or one whose port names
+   match no parameter, connects every port (checked with a resistor on each port of a 135-port
+   subcircuit). ``cam_array`` is a subcircuit again, with its supply ports named ``vdda`` and
+   ``vddla``.
 
 Controller outputs unknown at start
    The controller's registers had synchronous resets, so their outputs stayed unknown until the
