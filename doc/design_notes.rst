@@ -23,12 +23,12 @@ Array running from its decoupling capacitors
    ``cam_array`` was first a subcircuit with 134 ports, and the array's high levels fell from
    1.2 V to 0.8 V over three cycles. This was first put down to ngspice dropping ports beyond the
    101st, and the array became a netlist fragment. The real cause is narrower: ngspice 45 turns a
-   formal port of a subcircuit with 100 or more ports into a parameter reference when its name is
-   also a ``.param``, and ``vdd`` and ``vddl`` are both. The ports became nodes named ``{vdd}`` and
-   ``{vddl}`` inside the array, tied to nothing. A subcircuit of 99 ports, or one whose port names
-   match no parameter, connects every port (checked with a resistor on each port of a 135-port
-   subcircuit). ``cam_array`` is a subcircuit again, with its supply ports named ``vdda`` and
-   ``vddla``.
+   node of an instance line with 100 or more nodes into a parameter reference when the node's name
+   is also a ``.param``, and ``vdd`` and ``vddl`` are both. The array's rails became nodes named
+   ``{vdd}`` and ``{vddl}``, tied to nothing. The names of the subcircuit's own ports do not
+   matter, and an instance of 99 nodes, or one whose node names match no parameter, connects every
+   node (checked with a resistor on each port of 100- to 135-port subcircuits). ``cam_array`` is a
+   subcircuit again, and the benches name the macro's rails ``vdd_macro`` and ``vddl_macro``.
 
 Controller outputs unknown at start
    The controller's registers had synchronous resets, so their outputs stayed unknown until the
