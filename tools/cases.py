@@ -262,19 +262,22 @@ def case_ratio(rng, seed):
 
 
 def case_sleep(rng, seed):
+    """The macro starts asleep from reset with its clock stopped, so the switched controller rail sits at
+    its DC floor, then wakes with a search on the first edge and two more behind it."""
     pattern = grouped_pattern(rng)
     timeline = Timeline()
-    startup(timeline)
-    searches = [search_record(timeline, pattern, pattern[rng.randrange(WORDS)])]
-    # sleep entry, then the clock stops low once asleep has risen
-    timeline.add(5, sleep=1)
+    # reset leaves the macro asleep; two edges release the synchroniser, then the clock stops low
+    timeline.add(2, rst_n=0, sleep=1)
+    timeline.add(2, sleep=1)
     timeline.add(4, sleep=1, clock=0)
+    # sleep falls half a period (t_wake) before the release edge
     release = timeline.edges() + 1
+    searches = []
     for index in range(3):
         latency = 5 if index == 0 else 3
         searches.append(search_record(timeline, pattern, pattern[rng.randrange(WORDS)], latency=latency))
     drain(timeline)
-    # current is averaged over the last 20 ns of the 40 ns asleep, in units of the clock period
+    # current is averaged over the last 20 ns of the 40 ns with the clock stopped, in clock periods
     stop = release - 0.5
     return timeline, pattern, searches, pattern, {"release_edge": release,
                                                 "asleep_window_periods": [stop - 2.0, stop]}
