@@ -7,7 +7,7 @@ CORNER ?= tt
 RTL = rtl/cam_ctrl.sv rtl/cam_ctrl_cosim.sv
 GENERATED = cells/cam_array.spice benches/macro_harness.inc benches/margin_column.inc
 
-.PHONY: all rtl generated check-generated lint test func logic signoff clean
+.PHONY: all rtl generated check-generated lint test func logic signoff clean synth
 
 all: rtl generated
 
@@ -58,3 +58,12 @@ logic:
 	mkdir -p build/logic
 	iverilog -g2012 -o build/logic/logic_tb benches/logic_tb.sv rtl/cam_ctrl.sv
 	vvp -n build/logic/logic_tb
+
+# controller in kit cells: each module a design of its own, then SPICE for the benches
+SYNTH_MODULES ?= cam_ctrl
+SYNTH_SOURCES ?= rtl/cam_ctrl.sv
+
+synth: $(foreach module,$(SYNTH_MODULES),build/synth/$(module).spice)
+
+build/synth/%.spice: $(SYNTH_SOURCES) flow/config.mk flow/constraint.sdc flow/synth.sh tools/netlist_spice.py
+	flow/synth.sh $* $(SYNTH_SOURCES)

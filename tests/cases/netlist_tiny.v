@@ -1,0 +1,44 @@
+/* hand-written gate-level netlist for tests/test_netlist_spice.py */
+
+(* top = 1 *)
+module tiny(clk, rst_n, a, y, copy, one, q);
+  input clk;
+  input rst_n;
+  input [1:0] a;
+  output [1:0] y;
+  output copy;
+  output one;
+  output q;
+  wire _0_;
+  wire \state[0] ;
+  wire joined;
+  assign joined = _0_;
+  assign copy = a[1];
+  assign one = 1'b1;
+  sg13g2_nand2_1 _1_ (
+    .A(a[0]),
+    .B(a[1]),
+    .Y(_0_)
+  );
+  sg13g2_inv_1 \inv$out  (
+    .A(joined),
+    .Y(y[0])
+  );
+  sg13g2_mux2_1 _2_ (
+    .A0(1'b0),
+    .A1(\state[0] ),
+    .S(a[0]),
+    .X(y[1])
+  );
+  (* src = "tiny.sv:9" *)
+  sg13g2_dfrbp_1 \state[0]$_DFF_PN0_  (
+    .CLK(clk),
+    .D(joined),
+    .Q(\state[0] ),
+    .Q_N(),
+    .RESET_B(rst_n)
+  );
+  sg13g2_buf_1 _3_ (.A(\state[0] ), .X(q));
+  sg13g2_fill_2 FILLER_0 ();
+  sg13g2_decap_4 FILLER_1 ();
+endmodule
