@@ -368,9 +368,7 @@ def convert(module, cells):
             raise NetlistError(f"{module.name}: {instance} is a {cell}, which the kit does not have")
         order = cells[cell]
         for pin in pins:
-            if pin not in order or pin in POWER_PINS:
-                if pin in POWER_PINS:
-                    continue
+            if pin not in order and pin not in POWER_PINS:
                 raise NetlistError(f"{module.name}: {cell} has no pin {pin} ({instance})")
         name = "x" + spice_name(instance)
         while name.lower() in instance_names:
