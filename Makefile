@@ -7,9 +7,9 @@ CORNER ?= tt
 RTL = rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv rtl/cam_ctrl_aon.sv rtl/cam_ctrl_core.sv
 GENERATED = cells/cam_array.spice benches/macro_harness.inc benches/margin_column.inc
 
-.PHONY: all rtl generated check-generated lint test func logic signoff clean noise-phases
+.PHONY: all rtl generated check-generated lint test func logic signoff clean synth noise-phases
 
-all: rtl generated
+all: rtl generated synth
 
 # controller for ngspice's d_cosim, through Verilator
 # vlnggen takes the base name of its first .v source for the library and wants no header files in
@@ -64,3 +64,15 @@ logic:
 # ff_hot (10 runs, about 5 CPU-hours). Results go in the design notes' noise phase record.
 noise-phases: all
 	$(SIGNOFF) run benches/sweeps/noise_phases.toml
+
+# controller in kit cells: each half a design of its own, then SPICE and the sleep bench's harness
+SYNTH_MODULES ?= cam_ctrl_core cam_ctrl_aon
+SYNTH_SOURCES ?= rtl/cam_ctrl_core.sv rtl/cam_ctrl_aon.sv
+
+synth: build/synth/sleep_harness.inc
+
+build/synth/sleep_harness.inc: $(foreach module,$(SYNTH_MODULES),build/synth/$(module).spice) tools/gen_netlists.py
+	$(PYTHON) tools/gen_netlists.py --sleep-harness build/synth
+
+build/synth/%.spice: $(SYNTH_SOURCES) flow/config.mk flow/constraint.sdc flow/synth.sh tools/netlist_spice.py
+	flow/synth.sh $* $(SYNTH_SOURCES)
