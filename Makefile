@@ -7,7 +7,7 @@ CORNER ?= tt
 RTL = rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv rtl/cam_ctrl_aon.sv rtl/cam_ctrl_core.sv
 GENERATED = cells/cam_array.spice benches/macro_harness.inc benches/margin_column.inc
 
-.PHONY: all rtl generated check-generated lint test func logic signoff clean synth noise-phases
+.PHONY: all rtl generated check-generated lint test func logic signoff clean synth noise-phases crossings
 
 all: rtl generated synth
 
@@ -26,13 +26,16 @@ build/rtl/cam_ctrl_cosim.so: $(RTL)
 generated:
 	$(PYTHON) tools/gen_netlists.py
 	$(PYTHON) tools/cases.py tests/cases
+	$(PYTHON) tools/ctrl_cases.py tests/cases
 
 check-generated:
 	rm -rf build/generated && mkdir -p build/generated/cells build/generated/benches
 	$(PYTHON) tools/gen_netlists.py build/generated
 	$(PYTHON) tools/cases.py build/generated/cases
+	$(PYTHON) tools/ctrl_cases.py build/generated/cases
 	for file in $(GENERATED); do cmp $$file build/generated/$$file || exit 1; done
-	diff -r tests/cases build/generated/cases
+	# the converter's test netlists are written by hand
+	diff -r -x 'netlist_*' tests/cases build/generated/cases
 
 lint:
 	verilator --lint-only -Wall --top-module cam_ctrl_aon rtl/cam_ctrl_aon.sv
@@ -60,18 +63,24 @@ logic:
 	iverilog -g2012 -o build/logic/logic_tb benches/logic_tb.sv rtl/cam_ctrl.sv rtl/cam_ctrl_aon.sv rtl/cam_ctrl_core.sv
 	vvp -n build/logic/logic_tb
 
-# Outside CI: the noise bench with the wave's edges at five phases of the cycle, at ss_cold and
-# ff_hot (10 runs, about 5 CPU-hours). Results go in the design notes' noise phase record.
+# Outside CI: the noise bench with the wave's edges at four phases of the cycle, at ss_cold and
+# ff_hot (8 runs, about 4 CPU-hours). Results go in the design notes' noise phase record.
 noise-phases: all
 	$(SIGNOFF) run benches/sweeps/noise_phases.toml
 
+# Outside CI: each block bench at the crossings of the specification's ranges (about 40 CPU-minutes).
+# Results go in the design notes' crossings record.
+crossings:
+	$(SIGNOFF) run benches/sweeps/crossings.toml
+
 # controller in kit cells: each half a design of its own, then SPICE and the sleep bench's harness
-SYNTH_MODULES ?= cam_ctrl_core cam_ctrl_aon
-SYNTH_SOURCES ?= rtl/cam_ctrl_core.sv rtl/cam_ctrl_aon.sv
+# cam_ctrl, the two halves in one netlist, is for the controller energy bench
+SYNTH_MODULES ?= cam_ctrl_core cam_ctrl_aon cam_ctrl
+SYNTH_SOURCES ?= rtl/cam_ctrl.sv rtl/cam_ctrl_core.sv rtl/cam_ctrl_aon.sv
 
-synth: build/synth/sleep_harness.inc
+synth: build/synth/sleep_harness.inc build/synth/cam_ctrl.spice
 
-build/synth/sleep_harness.inc: $(foreach module,$(SYNTH_MODULES),build/synth/$(module).spice) tools/gen_netlists.py
+build/synth/sleep_harness.inc: build/synth/cam_ctrl_core.spice build/synth/cam_ctrl_aon.spice tools/gen_netlists.py
 	$(PYTHON) tools/gen_netlists.py --sleep-harness build/synth
 
 build/synth/%.spice: $(SYNTH_SOURCES) flow/config.mk flow/constraint.sdc flow/synth.sh tools/netlist_spice.py

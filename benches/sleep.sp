@@ -1,6 +1,8 @@
 cam16x15 sleep: asleep from reset with the controller rail at its floor, then a wake with a search on the first edge
 
 .param tclk=10n
+* sleep falls t_wake before the first clock edge of the wake, as the datasheet asks of the user
+.param t_wake=10n
 
 * supplies
 vvdd vdd_src 0 {vdd}

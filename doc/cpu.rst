@@ -65,3 +65,43 @@ A kit ``sg13g2_dfrbp_1`` leaks 31.0 nA at ff_hot (1.32 V, 85 C) and 0.76 nA at t
 transient on transistors with its clock stopped and a one stored (``blk_flop``, run with
 ``signoff sim signoff/blocks.toml blk_flop``). With a zero stored it leaks 22.2 nA at ff_hot (the
 same deck with its data input tied low, run once outside the configuration).
+
+With the switched controller
+----------------------------
+
+The array is now a subcircuit with damped decoupling, the controller is split into its two halves,
+and the sleep bench runs both halves as synthesised kit cells on transistors with the header. The
+figures below are the CPU time of ``signoff sim signoff/cam.toml BENCH --corner CORNER`` in this
+state, taken while seven to nine single-threaded runs shared the eight cores, so they run high
+against the table above (func took 1694 s there and 2186 s here, on a machine twice as loaded).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Simulated time
+     - CPU
+   * - func
+     - tt
+     - 430 ns
+     - 2186 s
+   * - timing (both periods)
+     - tt
+     - 2 x 130 ns
+     - 1264 s
+   * - power
+     - tt
+     - 330 ns
+     - 1707 s
+   * - sleep (both halves and the header on transistors)
+     - ff_hot
+     - 160 ns
+     - 1276 s
+   * - ctrl_energy (controller alone, not in a sign-off)
+     - tt
+     - 330 ns
+     - about 2100 s
+
+The damped decoupling did not show a clear gain in these loaded runs; a comparison on an idle
+machine has not been made. The whole CI run's wall time is given below once it has been measured.

@@ -68,6 +68,17 @@ Kit flip-flop leakage
    100 controller flip-flops would draw 3.1 uA, above the 2 uA sleep row on their own. The
    controller must shed flip-flops before its synthesised netlist enters the sleep bench.
 
+Clock gate instance named with a keyword
+   The core's clock gate instantiated the kit cell as ``cell``, which is a keyword in
+   SystemVerilog. Icarus and Verilator accepted it, but the flow's slang front end stopped with
+   "expected a declaration name". The instance is now ``kit_gate``, and the flow defines
+   ``SYNTHESIS`` so that the kit cell, not the latch model, is synthesised.
+
+Two runs in one folder
+   Two runs of the same bench started a few minutes apart share signoff's default run folder. The
+   later one is refused ("another run is using"), and its log then holds the earlier run's figures.
+   Runs of one bench side by side need their own ``--out`` folders.
+
 Match-line segment
 ------------------
 
@@ -116,3 +127,46 @@ Receiver nodes floating in sleep
 Receiver too slow at ss_cold
    A 0.25 um local-line pull-down and a 0.15 um gate pull-up left a line above 10% of vdd 1 ns
    into precharge and failed one mismatch sample. 0.5 um and 0.3 um fixed both.
+
+Controller switch
+-----------------
+
+Header length
+   At l = 0.3 um an sg13_lv pmos leaks 0.45 nA/um at ff_hot, not the 0.40 nA/um the plan used, so
+   250 um would leak 113 nA against the 0.1 uA row. The header is 240 um at l = 0.4 um (0.34 nA/um,
+   about 26 ohm at ss_cold). Longer devices gain little, because on-resistance times leakage is
+   within 6% from 0.3 um to 0.5 um.
+
+Power-good level from an inverter
+   A skewed inverter on vdd with its input on vddc trips at 56% of vdd at ss_cold and 78% at
+   ff_hot (4 um pmos over a 0.15/4 um nmos), because its pmos is off once vddc is within a
+   threshold of vdd. pgood now comes from a comparator of 4/5 of vddc against 3/4 of vdd, built
+   from equal rppd units, which trips near 94% of vdd at every corner.
+
+Power-good dividers
+   Dividers of short rhigh pieces tripped at 97% of vdd, because the fixed head resistance of each
+   piece shifted the two ratios differently, and rhigh matches to only 5%. Equal rppd units keep
+   the ratio. With the dividers running whenever on was high, they and the comparator drew about
+   20 uA while awake, a quarter of the controller's energy budget a search. pgood now latches
+   itself and switches the detector off, so it runs only from on rising to pgood rising.
+
+Detector leaking in sleep
+   With its inputs floating up to vdd, the switched-off comparator passed 85 uA from its mirror
+   load through the input pair into the output clamp. The dividers are now switched at the top,
+   which leaves both inputs at vss. After that, the mirror load still leaked about 12 nA at ff_hot
+   through the input pair and the tail, and a 1/0.5 um gate-driver nmos another 13 nA (a long
+   nmos leaks more in this kit). The loads now sit behind their own switch, the driver pulls the
+   gate down through an rppd resistor and a minimum-length nmos, and pull-ups that are off in
+   sleep are drawn at 0.2 um. The switch's vss current in sleep fell from 23 nA to under 10 nA at
+   ff_hot.
+
+Operating point at ss_cold
+   With vddc floating in sleep, the operating point at ss_cold fails every stepping method and
+   falls back to a transient one (vddc at 28 mV). The transient's own operating point then fails
+   unless vddc is held by .ic, and .ic on the stored cells also stops it. Passing the floor from
+   the control block needs ``alterparam`` and ``reset``, and after a reset the next operating point
+   fails at ss_cold too. The bench therefore presets vddc to a table of floors, the lowest found
+   at each supply (a DC sweep of vddc against the header and the core stand-in gave 11 mV at tt,
+   9.5 mV at ff_hot, 8.7 mV at fs_hot and 89 mV at sf_cold), prints the floor of its own
+   operating point beside the preset, and writes the stored word through the bit lines in the
+   first 2 ns.

@@ -124,3 +124,93 @@ came from a second reading of the plan and were checked against the design as it
      - A low sleep during the drain abandons the entry, and the search of that edge is taken.
      - logic bench: sleep episodes are released after 1 to 8 edges in turn, so every edge from s+1
        to past ``asleep`` is tried, with searches on the release edges.
+
+Review of the first landing
+---------------------------
+
+The first landing was read as a design review, and the plan's controller change that followed was
+read by a reviewer who had no part in it. Rows 16 to 26 are the faults found there and how the
+design now covers them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 9 27 24
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Test or run that covers it
+   * - 16
+     - ``cam_array`` was a netlist fragment, which can't be instantiated, extracted against or
+       handed to an integrator, because ngspice was thought to drop subcircuit ports past the
+       101st.
+     - moderate
+     - The cause was found: ngspice 45 turns a node of an instance line with 100 or more nodes into
+       a parameter reference when its name is also a ``.param`` (``vdd``, ``vddl``). ``cam_array``
+       is a subcircuit again and the benches name the rails ``vdd_macro`` and ``vddl_macro``.
+       ``signoff`` passes the subcircuit through unchanged, so no 'tool:' row is needed.
+     - every macro bench instantiates the subcircuit; the timing bench at tt shows the rails
+       connected (settle margin 4.16 ns, where the disconnected rails gave zero).
+   * - 17
+     - The kit buffers standing for the controller's outputs, and the m loads, sat on an ideal bench
+       rail, so supply noise never reached the keys and enables.
+     - moderate
+     - Both sit on the macro's vdd after its feed; so does the segment column of the margin bench.
+     - noise bench at every corner.
+   * - 18
+     - The noise wave is locked 4:1 to the clock, so one run tries one phase.
+     - moderate
+     - The wave's phase is a bench parameter; a sweep outside CI tries mid-precharge, the evaluate
+       edge, mid-evaluate and the sensing instant at ss_cold and ff_hot, and CI runs the worst.
+     - ``make noise-phases``, recorded in the design notes; noise bench in CI.
+   * - 19
+     - The synthesised controller leaks 3.39 uA at ff_hot against the 2 uA sleep row.
+     - serious
+     - ``cam_ctrl_core`` on vddc behind ``ctrl_switch``, ``cam_ctrl_aon`` on vdd, iso clamps on
+       every array input that the core drives.
+     - sleep bench with both halves synthesised in kit cells on transistors, at every corner.
+   * - 20
+     - With the header open, vddc decays only by the core's leakage, so a 40 ns sleep never
+       reaches the collapsed rail.
+     - serious
+     - The sleep bench starts asleep in reset with the header off, so its operating point puts vddc
+       at its DC floor for that corner; the wake ramps from there.
+     - sleep bench (prints ``vddc_floor_v``); header block bench.
+   * - 21
+     - pgood used as a live reset resets the pipeline on normal droop.
+     - serious
+     - pgood is latched in ``cam_ctrl_aon`` (set while on is high, cleared when on falls); MOS
+       decoupling on vddc.
+     - logic bench (droop while awake); header block bench (droop at ss_cold).
+   * - 22
+     - rst_n never reached the core, so a reset during sleep gave an all-zero valid vector.
+     - serious
+     - The core's reset comes from ``cam_ctrl_aon``: synchronised rst_n, or latched pgood low.
+     - logic bench: rst_n asserted asleep and awake, in either half of the cycle, then searches.
+   * - 23
+     - pgood sampled on both sides: with a late pgood one side wakes and the other doesn't.
+     - serious
+     - One wake decision (``accept``) in ``cam_ctrl_aon``, shared with the core; a search counts
+       only if ``run`` was high through its first cycle.
+     - logic bench: pgood late by 1 to 3 edges, and a first edge 4 ns after release with pgood at
+       2, 8 or 14 ns.
+   * - 24
+     - The platform's PDN script has one supply domain.
+     - moderate
+     - Both halves are synthesised as separate designs on stock VDD and VSS; the sleep harness ties
+       the core's supply to vddc.
+     - ``make synth``; the routed flow is not built yet and is listed.
+   * - 25
+     - vdd rings near 2.2 GHz after every edge (1 nH against undamped MIM), and ngspice follows it
+       in 40 ps steps.
+     - moderate
+     - Three of the four vdd MIM units each sit behind a 42 ohm rsil resistor (14 ohm for the
+       bank, the feed's characteristic impedance); one of the two vddl units sits behind 18 ohm.
+     - noise bench at every corner; bench costs in ``doc/cpu.rst``.
+   * - 26
+     - The synthesised controller drew 2.7 pJ a search against the array's 1.3 pJ.
+     - serious
+     - Each register group of the core is clocked through a kit clock gate (``sg13g2_lgcp_1``) only
+       on its use.
+     - controller energy bench on transistors at tt (``ctrl_energy``).

@@ -6,3 +6,4 @@ export PLATFORM = ihp-sg13g2
 export VERILOG_FILES = $(SOURCES)
 export SDC_FILE = $(dir $(DESIGN_CONFIG))constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
+export VERILOG_DEFINES = -D SYNTHESIS

@@ -176,7 +176,7 @@ module cam_clock_gate (
 );
 
 `ifdef SYNTHESIS
-    sg13g2_lgcp_1 cell (.GCLK(gated_clk), .CLK(clk), .GATE(enable));
+    sg13g2_lgcp_1 kit_gate (.GCLK(gated_clk), .CLK(clk), .GATE(enable));
 `else
     reg enable_held;
     always_latch

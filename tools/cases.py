@@ -107,12 +107,18 @@ def clock_pwl(cycles):
     return "vs_clk s_clk 0 pwl(" + " ".join(points) + ")"
 
 
-def stimulus(timeline, seed):
+def t_wake_before(index):
+    return f"{index + 1}*tclk-t_wake"
+
+
+def stimulus(timeline, seed, wake_lead=False):
+    """With wake_lead, sleep moves t_wake (a parameter of the deck) before its edge instead."""
     cycles = timeline.cycles
     lines = [HEADER.format(seed=seed).rstrip(), "* clock and user inputs, each level set half a period before its edge",
              clock_pwl(cycles)]
     for name in ("rst_n", "search", "force", "write", "sleep"):
-        lines.append(pwl(f"s_{name}", [cycle[name] for cycle in cycles]))
+        when = t_wake_before if wake_lead and name == "sleep" else half_period_before
+        lines.append(pwl(f"s_{name}", [cycle[name] for cycle in cycles], when))
     for bit in range(BITS):
         lines.append(pwl(f"s_key{bit}", [(cycle["key"] >> bit) & 1 for cycle in cycles]))
     for bit in range(4):
@@ -270,15 +276,15 @@ def case_sleep(rng, seed):
     timeline.add(2, rst_n=0, sleep=1)
     timeline.add(2, sleep=1)
     timeline.add(4, sleep=1, clock=0)
-    # sleep falls half a period (t_wake) before the release edge
+    # sleep falls t_wake before the release edge
     release = timeline.edges() + 1
     searches = []
     for index in range(3):
         latency = 5 if index == 0 else 3
         searches.append(search_record(timeline, pattern, pattern[rng.randrange(WORDS)], latency=latency))
     drain(timeline)
-    # current is averaged over the last 20 ns of the 40 ns with the clock stopped, in clock periods
-    stop = release - 0.5
+    # current is averaged over the 20 ns before sleep falls (t_wake is at most a period)
+    stop = release - 1.0
     return timeline, pattern, searches, pattern, {"release_edge": release,
                                                 "asleep_window_periods": [stop - 2.0, stop]}
 
@@ -326,7 +332,7 @@ def write_all(folder):
         seed = SEEDS[bench]
         rng = random.Random(seed)
         timeline, pattern, searches, initial, extra = builder(rng, seed)
-        (folder / f"{bench}.stim.sp").write_text(stimulus(timeline, seed))
+        (folder / f"{bench}.stim.sp").write_text(stimulus(timeline, seed, wake_lead=bench == "sleep"))
         (folder / f"{bench}.ic.sp").write_text(preload(initial, seed))
         record = expected(bench, seed, timeline, pattern, searches, initial=initial, **extra)
         (folder / f"{bench}.json").write_text(json.dumps(record, indent=1) + "\n")

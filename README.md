@@ -12,19 +12,24 @@ is synthesisable SystemVerilog.
 ```
  rst_n key search write addr data sleep force      match[15:0] match_valid ready asleep
         |                                                   ^
- +------v---------------------------------------------------+--------+
- | cam_ctrl: key pipeline, hit registers, segment enables, force,   |
- |           write decode, sleep sequence, array clock enable       |
- +--+--------+-------------+------------+-------------+-------------+
-    | key    | drven       | run        | en1,en2,en3 | wl,wdata,wen  ^ m1,m2,m3
- +--v--------v---+  gsl/gslb 0..0.6 V  +v-------------v---------------+--+
- | sl_driver x15 |-------------------->| sl_receiver x15, rxen = OR(en)   |
- | (vdd, vddl)   |                     | lsl/lslb full swing, 16 words    |
- +---------------+                     +----+------------+------------+---+
- | write_driver  |--- bl/blb ------------> segment 1   segment 2   segment 3
- |     x15       |                        (5 cam_cell + mlsa each, x16 words)
- +---------------+
+ +------v------------------------------+  +-----------------+-------------+
+ | cam_ctrl_core (on vddc): key        |  | cam_ctrl_aon (on vdd): reset, |
+ | pipeline, hit registers, segment    |  | sleep sequence, on, iso, run, |
+ | enables, force, write decode        |  | drven, latched pgood, outputs |
+ +--+--------------------+-------------+  +--+-------+-------+-----------+
+    | key, en1..en3      | wl,wdata,wen      | run   | iso   | on    ^ pgood
+ +--v--------------------v-------------------v-------v--+ +--v-------+----+
+ | cam_array: iso clamps, clock and rxen gates, 15 x    | | ctrl_switch:  |
+ | sl_driver, sl_receiver, write_driver, 48 segments    | | header vdd -> |
+ | (5 cam_cell + mlsa each)  --> m1, m2, m3             | | vddc, pgood   |
+ +------------------------------------------------------+ +---------------+
 ```
+
+The controller's pipeline half sits on vddc, a rail that the header `ctrl_switch` turns off in
+sleep, because on vdd its 105 flip-flops would leak more than the whole sleep budget. The
+always-on half keeps the sleep sequence, latches pgood and makes the one wake decision. While
+asleep, `iso` clamps every array input that the pipeline half drives, and the user outputs are
+held low. Sleep must fall at least t_wake (10 ns) before the first clock edge of a wake.
 
 ## Results
 
@@ -57,14 +62,15 @@ Every row not met, and every part not built, stands in `signoff/pending` with it
 ## Use
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with
-its d_cosim Icarus bridge, Icarus Verilog, Verilator (lint), Python 3 and the IHP SG13G2 kit under
-`$PDK_ROOT`. `signoff` is the project's sign-off: its last line is the verdict, and only
+its d_cosim bridge, Icarus Verilog, Verilator, Yosys, the OpenROAD flow scripts under `$FLOW_HOME`
+(their synthesis step builds the controller in kit cells for the sleep bench), Python 3 and the
+IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending` with its reason.
 
-Build and run the main job (the whole macro writes its pattern and searches it at tt):
+Build everything and run the main job (the whole macro writes its pattern and searches it at tt):
 
-    make func
+    make all func
 
 Run the project's tests:
 
@@ -78,9 +84,10 @@ Run the project's tests:
 | Folder | Holds |
 |---|---|
 | cells/ | one SPICE subcircuit a block; `cam_array.spice` is generated |
-| rtl/ | the controller and its d_cosim wrapper |
-| benches/ | the macro benches, the block benches and the generated harness |
-| tools/ | netlist and case generators, waveform measurements |
+| rtl/ | the controller's two halves, their top and its d_cosim wrapper |
+| flow/ | the controller's synthesis in the stock OpenROAD flow (`make synth`) |
+| benches/ | the macro benches, the block benches, the generated harness; `sweeps/` holds the runs kept outside CI (`make noise-phases`, `make crossings`) |
+| tools/ | netlist, case and stimulus generators, the gate-level netlist converter, waveform measurements |
 | tests/ | `cases/` (generated inputs and expected results), the measurement tests |
 | signoff/ | `cam.toml` (the specification's rows), the lock copy, `blocks.toml` (block budgets), `pending` |
 | doc/ | design review, design notes, bench costs |
