@@ -33,7 +33,7 @@ xctrl clk rst_n search key0 key1 key2 key3 key4 key5 key6 key7 key8 key9 key10 k
 + en2_4 en2_5 en2_6 en2_7 en2_8 en2_9 en2_10 en2_11 en2_12 en2_13 en2_14 en2_15 en3_0 en3_1 en3_2
 + en3_3 en3_4 en3_5 en3_6 en3_7 en3_8 en3_9 en3_10 en3_11 en3_12 en3_13 en3_14 en3_15 wl0 wl1 wl2
 + wl3 wl4 wl5 wl6 wl7 wl8 wl9 wl10 wl11 wl12 wl13 wl14 wl15 wdata0 wdata1 wdata2 wdata3 wdata4
-+ wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wen on on iso vdd_ctrl 0
++ wdata5 wdata6 wdata7 wdata8 wdata9 wdata10 wdata11 wdata12 wdata13 wdata14 wen pgood on iso vdd_ctrl 0
 + cam_ctrl
 
 * clock through kit buffers
@@ -132,7 +132,10 @@ xin_m3_14 m3_14 s_m3_14 vdd_bench 0 sg13g2_buf_1
 xin_m3_15 m3_15 s_m3_15 vdd_bench 0 sg13g2_buf_1
 
 * loads: the kit buffer that each output meets in the macro benches
-* Both halves share the controller's feed here, with no header, so pgood is on itself.
+* Both halves share the controller's feed here, with no header. pgood is on through two kit delay
+* cells, because the always-on half latches pgood on its rising edge, which must come after on rises.
+xpgood0 pgood_mid on vdd_ctrl 0 sg13g2_dlygate4sd3_1
+xpgood1 pgood pgood_mid vdd_ctrl 0 sg13g2_dlygate4sd3_1
 xload_iso load_iso iso vdd_bench 0 sg13g2_buf_2
 xload_match0 load_match0 match_0 vdd_bench 0 sg13g2_buf_1
 xload_match1 load_match1 match_1 vdd_bench 0 sg13g2_buf_1
