@@ -111,3 +111,52 @@ Receiver nodes floating in sleep
 Receiver too slow at ss_cold
    A 0.25 um local-line pull-down and a 0.15 um gate pull-up left a line above 10% of vdd 1 ns
    into precharge and failed one mismatch sample. 0.5 um and 0.3 um fixed both.
+
+Controller switch
+-----------------
+
+Header length
+   At l = 0.3 um an sg13_lv pmos leaks 0.45 nA/um at ff_hot, not the 0.40 nA/um the plan used, so
+   250 um would leak 113 nA against the 0.1 uA row. The header is 240 um at l = 0.4 um (0.34 nA/um,
+   about 26 ohm at ss_cold). Longer devices gain little, because on-resistance times leakage is
+   within 6% from 0.3 um to 0.5 um.
+
+Power-good level from an inverter
+   A skewed inverter on vdd with its input on vddc trips at 56% of vdd at ss_cold and 78% at
+   ff_hot (4 um pmos over a 0.15/4 um nmos), because its pmos is off once vddc is within a
+   threshold of vdd. pgood now comes from a comparator of 4/5 of vddc against 3/4 of vdd, built
+   from equal rppd units, which trips near 93% of vdd at every corner.
+
+Power-good dividers
+   Dividers of short rhigh pieces tripped at 97% of vdd, because the fixed head resistance of each
+   piece shifted the two ratios differently (rhigh also mismatches by 5% against 1.5% for rppd).
+   Equal rppd units keep the ratio. Running whenever on was high, the dividers and the comparator
+   would have drawn about 20 uA while awake, a quarter of the controller's energy budget a search.
+   pgood now latches itself and switches the detector off, so the detector runs only from on
+   rising to pgood rising.
+
+Detector leaking in sleep
+   With its inputs floating up to vdd, the switched-off comparator passed 85 uA from its mirror
+   load through the input pair into the output clamp. The dividers are now switched at the top,
+   which leaves both inputs at vss. The mirror load then still leaked about 12 nA at ff_hot
+   through the input pair and the tail, and 14 nA once it sat behind a minimum-length switch. A
+   1/0.5 um gate-driver nmos would have added 13 nA, because a long nmos leaks more in this kit.
+   The loads now sit behind a 0.3 um switch, the driver pulls the gate down through an rppd
+   resistor and a minimum-length nmos, and pull-ups that are off in sleep are drawn at 0.2 um. The
+   switch's vss current in sleep fell from 23 nA to 9.8 nA at ff_hot.
+
+Wake too slow at ss_cold
+   With a 0.5 um nmos under the gate driver's resistor, pgood rose 13 ns after sleep fell at
+   ss_cold. A 1 um nmos and a 1 um rppd resistor give 8.5 ns there, with 12 mA of inrush at ff_hot.
+
+Operating point at ss_cold
+   With vddc floating in sleep, the operating point at ss_cold failed every stepping method and
+   fell back to a transient one (vddc at 28 mV), and the transient's own operating point then
+   failed, with or without .ic on the stored cells. ``.option rshunt=1e12`` (1 pA a node) lets
+   both converge, and puts the floor at 56 mV, close to the 47 to 56 mV that a bisection of
+   forced operating points gave. Passing the floor from the control block needs ``alterparam``
+   and ``reset``, and after a reset the next operating point fails at ss_cold even with the shunts.
+   The bench therefore presets vddc to a table of floors by supply, prints the floor of its own
+   operating point beside the preset, and writes the stored word through the bit lines in the
+   first 2 ns. A preset 1 mV below the floor at ff_hot showed up as 6 nA of decoupling current in
+   the detector's figure, so the table holds the ff_hot floor.
