@@ -1,5 +1,8 @@
 blk_switch: controller rail header with a core stand-in, sleep, wake and running at 100 MHz
 
+* The shunts let the operating point converge at ss_cold. They add about 50 pA to the switch's
+* supply current, which shows only at the cold corners, where no leakage row applies.
+.option rshunt=1e12
 .param tclk=10n
 .csparam vdd_level = {vdd}
 
@@ -150,11 +153,12 @@ vblb4 blb_src4 0 {vdd}
 xbbl4 bl4 bl_src4 vdd 0 sg13g2_buf_1
 xbblb4 blb4 blb_src4 vdd 0 sg13g2_buf_1
 xword bl0 bl1 bl2 bl3 bl4 blb0 blb1 blb2 blb3 blb4 wl 0 0 0 0 0 0 0 0 0 0 0 0 word_out vdd 0 cam_segment
-* vddc starts at its floor, the lowest that the operating point of the sleep state gave at this
-* supply: ss_cold 28 mV, sf_cold 89 mV, tt 11 mV, ff_hot 9.5 mV, fs_hot 8.7 mV. ngspice can't
-* pass the floor from the control block, because reset spoils the next operating point at ss_cold,
-* so the run prints its own floor beside the preset.
-.param vfloor = {vdd < 1.1 ? 0.028 : (vdd < 1.25 ? 0.011 : 0.0087)}
+
+* vddc starts at its floor, which the operating point of the sleep state gives: ss_cold 56 mV,
+* tt 10.9 mV, ff_hot 9.5 mV. ngspice can't pass the floor from the control block, because the
+* reset that alterparam needs spoils the next operating point at ss_cold, so each run prints its
+* own floor beside the preset. sf_cold and fs_hot take the preset of their supply.
+.param vfloor = {vdd < 1.1 ? 0.0559 : (vdd < 1.25 ? 0.01094 : 0.00953)}
 .csparam vfloor_level = {vfloor}
 .ic v(vddc)={vfloor}
 

@@ -16,8 +16,8 @@ xhead3 vddc gate vdd vdd sg13_lv_pmos w=60u l=0.4u ng=20
 * the gate near vdd less a threshold while vddc rises, so the ramp is set by that plateau over
 * the resistor and varies less over corners than a weak transistor would.
 xdrvp gate on vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
-xdrvr gate slew vss rppd w=0.5u l=3u
-xdrvn slew on vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xdrvr gate slew vss rppd w=0.5u l=1u
+xdrvn slew on vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * decoupling on vddc
 * About 30 pF of nmos gate (12 fF/um2, 2400 um2). It sees no voltage in sleep, so it leaks
@@ -30,7 +30,7 @@ xdec3 vss vddc vss vss sg13_lv_nmos w=50u l=1u ng=10 m=12
 * power-good dividers
 * A skewed inverter can't trip at 90% of vdd, because its pmos is off once the input is within a
 * threshold of vdd. The detector compares 4/5 of vddc with 3/4 of vdd instead, which trips near
-* 94% of vdd. The resistors are equal rppd units of about 12 kohm, so the ratio holds at every
+* 93% of vdd. The resistors are equal rppd units of about 12 kohm, so the ratio holds at every
 * corner. They draw about 45 uA, but only for the few ns from on rising to pgood rising.
 xsn0 stop sense vss rppd w=0.5u l=23u
 xsn1 sense sn1 vss rppd w=0.5u l=23u
@@ -42,9 +42,9 @@ xrf1 ref rf1 vss rppd w=0.5u l=23u
 xrf2 rf1 rf2 vss rppd w=0.5u l=23u
 xrf3 rf2 vss vss rppd w=0.5u l=23u
 * Switched at the top, so both inputs rest at vss and the pair is off while the detector is off.
-* Each switch is about a tenth of a unit, which moves the trip point to about 93.3%.
-xstop stop runb vddc vdd sg13_lv_pmos w=4u l=0.3u ng=2
-xrtop rtop runb vdd vdd sg13_lv_pmos w=4u l=0.3u ng=2
+* Each switch is about an eighth of a unit, which moves the trip point to about 93.2%.
+xstop stop runb vddc vdd sg13_lv_pmos w=3u l=0.3u ng=2
+xrtop rtop runb vdd vdd sg13_lv_pmos w=3u l=0.3u ng=2
 
 * comparator
 * 0.2 um rather than longer, because a longer nmos leaks more in this kit. 4 um keeps the offset
