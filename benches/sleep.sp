@@ -11,6 +11,10 @@ vvddl vddl_src 0 {vddl}
 * Both controller halves run here as synthesised kit cells on transistors, with the header. vddc has
 * no preset: the operating point is taken asleep in reset with the header off, so vddc starts from its
 * DC floor at this corner, where the header's leakage meets the dead core's.
+* The shunts (1 pA a node) let the operating point converge at ss_cold with vddc floating, as in the
+* header's block bench. At ff_hot they add a few nA to the measured sleep current.
+.option rshunt=1e12
+
 .include $ROOT/cells/cam_array.spice
 .include $ROOT/build/synth/cam_ctrl_core.spice
 .include $ROOT/build/synth/cam_ctrl_aon.spice

@@ -79,6 +79,15 @@ Two runs in one folder
    later one is refused ("another run is using"), and its log then holds the earlier run's figures.
    Runs of one bench side by side need their own ``--out`` folders.
 
+Awake with the array clock off
+   In the first sleep run with both controller halves on transistors, pgood rose 0.5 ns before the
+   first edge of the wake. The always-on half held asleep, run and drven in three flip-flops that
+   each sampled the wake condition, and that edge woke asleep but left run and drven low, a state
+   that the sequencer never left: the macro reported itself awake with its array clock off and
+   dropped every search. run and drven now are decoded from asleep, so one flip-flop makes the
+   decision. pgood must still come ahead of the first edge by a clock-to-output and a gate or two,
+   which is what t_wake leaves: 10 ns against the header's 8.5 ns at ss_cold.
+
 Match-line segment
 ------------------
 

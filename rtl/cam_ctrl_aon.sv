@@ -30,8 +30,8 @@ module cam_ctrl_aon (
     output reg         asleep,
 
     // array and header side
-    output reg         run,
-    output reg         drven,
+    output wire        run,
+    output wire        drven,
     output wire        on,
     output wire        iso
 );
@@ -76,31 +76,29 @@ module cam_ctrl_aon (
     // A low sleep while draining abandons the entry, and the search of that edge is taken. On a wake,
     // run rises a clock-to-output into the cycle, which is harmless because the column enables (rxen)
     // come later still.
+    // run and drven are decoded from asleep, not registered beside it. As three flip-flops they each
+    // sampled the wake condition, which pgood moves without regard to the clock, and on transistors
+    // a pgood just ahead of the first edge woke asleep but left run low for good.
     reg draining;
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             asleep   <= 1'b1;
             draining <= 1'b0;
-            run      <= 1'b0;
-            drven    <= 1'b0;
         end else if (asleep) begin
-            if (accept) begin
+            if (accept)
                 asleep <= 1'b0;
-                run    <= 1'b1;
-                drven  <= 1'b1;
-            end
         end else if (draining) begin
             if (!sleep)
                 draining <= 1'b0;
             else if (!busy) begin
                 asleep   <= 1'b1;
                 draining <= 1'b0;
-                run      <= 1'b0;
-                drven    <= 1'b0;
             end
         end else if (sleep)
             draining <= 1'b1;
     end
+    assign run   = !asleep;
+    assign drven = !asleep;
     assign awake = !asleep && !draining;
     assign ready = awake && !busy;
 
