@@ -2,6 +2,9 @@ cam16x15 blk_write: write drivers on a column of 16 words, with their leakage in
 
 .param tclk=10n
 
+* At ss_cold the transient stalled at its first step without these shunts (1 pA a node).
+.option rshunt=1e12
+
 * supplies
 vvdd vdd_src 0 {vdd}
 rvdd vdd_src vdd_feed 1

@@ -101,7 +101,7 @@ against the table above (func took 1694 s there and 2186 s here, on a machine tw
    * - ctrl_energy (controller alone, not in a sign-off)
      - tt
      - 330 ns
-     - about 2100 s
+     - 1802 s
 
 The damped decoupling did not show a clear gain in these loaded runs; a comparison on an idle
 machine has not been made. The whole CI run's wall time is given below once it has been measured.

@@ -88,6 +88,11 @@ Awake with the array clock off
    decision. pgood must still come ahead of the first edge by a clock-to-output and a gate or two,
    which is what t_wake leaves: 10 ns against the header's 8.5 ns at ss_cold.
 
+Write bench stalled at ss_cold
+   The write bench's transient at ss_cold stalled at its first step, and signoff stopped it after
+   30 minutes, in CI and at the ss_cold crossing with low resistance. ``.option rshunt=1e12`` (1 pA
+   a node), as in the header's bench, lets it run in seconds.
+
 Match-line segment
 ------------------
 

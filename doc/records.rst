@@ -77,3 +77,36 @@ figure of each row, with its corner:
 The write bench did not finish within signoff's 30-minute time-out at ss_cold_rc_best, so that
 case has no figure. It is listed in ``signoff/pending``. The miss energy of a segment
 (``segment_energy``, already open at tt) reaches 55 fJ at ff_hot_rc_worst.
+
+Noise phase
+-----------
+
+The 25 MHz wave of the noise bench is locked 4:1 to the clock, so each run puts all its edges at
+one phase of the cycle. ``make noise-phases`` runs the bench at ss_cold and ff_hot with the edges at
+mid-precharge (phase 0.25 of the period after the rising edge), the evaluate edge (0.5), mid-evaluate
+(0.75) and the sensing instant (0.85, the capture edge less 1.5 ns). The CI bench runs phase 0.5
+at every corner.
+
+So far the sweep has been run at ss_cold for phases 0.25, 0.75 and 0.85, each with
+``signoff sim benches/sweeps/noise_phases.toml noise --corner ss_cold --at noise_phase=PHASE``,
+after the controller stand-ins moved onto the macro's vdd:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Phase
+     - Wrong bits
+   * - ss_cold
+     - 0.25 (mid-precharge)
+     - 0 of 384
+   * - ss_cold
+     - 0.75 (mid-evaluate)
+     - 0 of 384
+   * - ss_cold
+     - 0.85 (sensing instant)
+     - 0 of 384
+
+Phase 0.5 at ss_cold comes from the CI run. The four phases at ff_hot have not been run, and the
+sweep stays on the pending list until they have. No phase has yet shown a wrong bit, so CI keeps
+the evaluate edge.
