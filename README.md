@@ -33,31 +33,32 @@ held low. Sleep must fall at least t_wake (10 ns) before the first clock edge of
 
 ## Results
 
-Every figure below is from the schematic: transistor-level blocks with estimated wire loads, and the
-controller as RTL in ngspice's d_cosim (Verilator). Each comes from `signoff sim signoff/cam.toml
-BENCH --corner CORNER` of the bench named, at the corner named; the worst corner is given where a
-row holds at every corner. No block is drawn yet, so no figure is from an extracted layout.
+Every figure below is from the schematic: transistor-level blocks with estimated wire loads. In the
+func, timing, margin, noise, power and ratio benches the controller runs as RTL in ngspice's d_cosim
+(Verilator); in the sleep bench both controller halves run as synthesised kit cells on transistors
+with the header. No block is drawn yet, so no figure is from an extracted layout. Figures marked CI
+come from the `signoff run signoff/cam.toml` of the CI script on a clean clone of this state; the
+others from `signoff sim signoff/cam.toml BENCH --corner CORNER` of the bench named.
 
-| Row | Limit | Figure | Corner | Bench |
-|---|---|---|---|---|
-| func_typical, func_corners: wrong match bits after writing and searching | 0 | 0 of 256 at every corner | all five | func |
-| settle_margin: sensed output settled before its capturing edge, 100 MHz | at least 1.5 ns | 3.58 ns | ss_cold | timing |
-| settle_margin_150mhz (stretch) | at least 1.5 ns | 1.91 ns | ss_cold | timing |
-| sense_margin: match line from the trip point at the sensing instant | at least 100 mV | 228 mV (2 samples) | ss_cold | margin |
-| sense_margin | at least 100 mV | 365 mV (2 samples) | tt | margin |
-| noise_wrong_bits: 24 searches with 100 mV of supply noise | 0 | 0 of 384 at every corner | all five | noise |
-| search_power: random keys against random data | at most 0.4 mW | 0.131 mW | tt | power |
-| energy_ratio: key missing every word in segment one, plain against forced | at most 60% | 44.9% | tt | ratio |
-| energy_ratio_stretch | at most 45% | 44.9% | tt | ratio |
-| sleep_current, both rails, data retained | at most 2 uA | 0.87 uA, array only | ff_hot | sleep |
-| wake_cycles: first edge after release to a correct vector | at most 5 | 3 | tt, ss_cold, ff_hot | sleep |
-| sleep_retention: wrong bits after wake | 0 | 0 | tt, ss_cold, ff_hot | sleep |
-| match_hold (own row): sensed output valid after its edge, less 0.2 ns | at least 0 ns | 0.20 ns | ff_hot | timing |
-| logic_failures, logic_checks, logic_reset_unknowns | 0, at least 1000, 0 | 0, 28953, 0 | none (Icarus) | logic |
+| Row | Limit | Figure | Corner | Bench | Run |
+|---|---|---|---|---|---|
+| func_typical, func_corners: wrong match bits after writing and searching | 0 | 0 of 256 at every corner | all five | func | CI |
+| settle_margin: sensed output settled before its capturing edge, 100 MHz | at least 1.5 ns | 3.59 ns | ss_cold | timing | CI |
+| settle_margin_150mhz (stretch) | at least 1.5 ns | 1.92 ns | ss_cold | timing | CI |
+| sense_margin: match line from the trip point at the sensing instant, 20 samples | at least 100 mV | 221 mV | ss_cold | margin | CI |
+| sense_margin, 20 samples | at least 100 mV | 364 mV | tt | margin | CI |
+| search_power: random keys against random data | at most 0.4 mW | 0.140 mW | tt | power | sim |
+| sleep_current, both rails, data retained, controller on transistors | at most 2 uA | 1.43 uA | ff_hot | sleep | sim (before the last controller fix) |
+| match_hold (own row): sensed output valid after its edge, less 0.2 ns | at least 0 ns | 0.52 ns | ss_cold | timing | CI |
+| logic_failures, logic_checks, logic_reset_unknowns | 0, at least 1000, 0 | 0, 59072, 0 | none (Icarus) | logic | sim |
 
-The sleep current does not yet hold the controller, which still runs as RTL, and a kit flip-flop
-leaks 22 to 31 nA at ff_hot. The model, the controller's flow and the layout are not built yet.
-Every row not met, and every part not built, stands in `signoff/pending` with its reason.
+The controller is outside the power row. On transistors at tt, with each register group
+clock-gated, it draws 2.54 pJ a search (`ctrl_energy`, 24 back-to-back random searches, synthesised
+netlist without wires or clock tree), against 1.40 pJ for the array (0.140 mW at 100 MHz), so the
+whole filter takes about 3.9 pJ a search. The plan's budget for the controller is 1.0 pJ, and that
+figure is still open. Rows not given here (noise, ratio, wake and retention at every corner) wait
+for their CI figures; every row not met, and every part not built, stands in `signoff/pending`
+with its reason.
 
 ## Use
 
