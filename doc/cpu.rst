@@ -104,4 +104,12 @@ against the table above (func took 1694 s there and 2186 s here, on a machine tw
      - 1802 s
 
 The damped decoupling did not show a clear gain in these loaded runs; a comparison on an idle
-machine has not been made. The whole CI run's wall time is given below once it has been measured.
+machine has not been made.
+
+One whole CI run on a clean clone of this state, on eight cores, had not finished after 80
+minutes of wall time. The block configuration ended after about 30 minutes; in the macro
+configuration func at five corners took about 50 minutes, and the sleep bench, which started only
+after func, margin, noise, timing, power and ratio, was still running at five corners. The run
+goes over the 90-minute limit, mostly through the sleep bench with the controller on transistors
+(about 21 CPU-minutes a corner) and the noise bench (about 30). Listing the sleep bench earlier in
+``signoff/cam.toml`` would shorten the tail, and has not been tried.

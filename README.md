@@ -47,7 +47,10 @@ others from `signoff sim signoff/cam.toml BENCH --corner CORNER` of the bench na
 | settle_margin_150mhz (stretch) | at least 1.5 ns | 1.92 ns | ss_cold | timing | CI |
 | sense_margin: match line from the trip point at the sensing instant, 20 samples | at least 100 mV | 221 mV | ss_cold | margin | CI |
 | sense_margin, 20 samples | at least 100 mV | 364 mV | tt | margin | CI |
+| noise_wrong_bits: 24 searches with 100 mV of supply noise | 0 | 0 of 384 | tt, ss_cold, ff_hot | noise | CI |
 | search_power: random keys against random data | at most 0.4 mW | 0.140 mW | tt | power | sim |
+| energy_ratio: key missing every word in segment one, plain against forced | at most 60% | 41.3% | tt | ratio | CI |
+| energy_ratio_stretch | at most 45% | 41.3% | tt | ratio | CI |
 | sleep_current, both rails, data retained, controller on transistors | at most 2 uA | 1.43 uA | ff_hot | sleep | sim (before the last controller fix) |
 | match_hold (own row): sensed output valid after its edge, less 0.2 ns | at least 0 ns | 0.52 ns | ss_cold | timing | CI |
 | logic_failures, logic_checks, logic_reset_unknowns | 0, at least 1000, 0 | 0, 59072, 0 | none (Icarus) | logic | sim |
@@ -56,9 +59,12 @@ The controller is outside the power row. On transistors at tt, with each registe
 clock-gated, it draws 2.54 pJ a search (`ctrl_energy`, 24 back-to-back random searches, synthesised
 netlist without wires or clock tree), against 1.40 pJ for the array (0.140 mW at 100 MHz), so the
 whole filter takes about 3.9 pJ a search. The plan's budget for the controller is 1.0 pJ, and that
-figure is still open. Rows not given here (noise, ratio, wake and retention at every corner) wait
-for their CI figures; every row not met, and every part not built, stands in `signoff/pending`
-with its reason.
+figure is still open. The sleep bench with the controller on transistors stops at tt with a
+simulator time-step failure as the header turns on, so wake_cycles and sleep_retention are pending;
+the sleep current above comes from a run before the last controller and header changes. Noise at
+sf_cold and fs_hot, and match_hold at the corners other than ss_cold, had not finished when these
+figures were taken. Every row not met, and every part not built, stands in `signoff/pending` with
+its reason.
 
 ## Use
 
