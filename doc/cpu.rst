@@ -107,7 +107,7 @@ The damped decoupling did not show a clear gain in these loaded runs; a comparis
 machine has not been made.
 
 One whole CI run on a clean clone of this state, on eight cores, had not finished after 80
-minutes of wall time. The block configuration ended after about 30 minutes; in the macro
+minutes of wall time. The block configuration ended within 40 minutes; in the macro
 configuration func at five corners took about 50 minutes, and the sleep bench, which started only
 after func, margin, noise, timing, power and ratio, was still running at five corners. The run
 goes over the 90-minute limit, mostly through the sleep bench with the controller on transistors
