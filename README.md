@@ -51,7 +51,8 @@ others from `signoff sim signoff/cam.toml BENCH --corner CORNER` of the bench na
 | search_power: random keys against random data | at most 0.4 mW | 0.140 mW | tt | power | sim |
 | energy_ratio: key missing every word in segment one, plain against forced | at most 60% | 41.3% | tt | ratio | CI |
 | energy_ratio_stretch | at most 45% | 41.3% | tt | ratio | CI |
-| sleep_current, both rails, data retained, controller on transistors | at most 2 uA | 1.43 uA | ff_hot | sleep | sim (before the last controller fix) |
+| sleep_current, both rails, data retained, controller on transistors from vddc's floor (7 mV) | at most 2 uA | 1.39 uA | ff_hot | sleep | CI |
+| wake_cycles, sleep_retention (pending: the bench stalls at tt) | at most 5, 0 | 3, 0 of 48 | ff_hot | sleep | CI |
 | match_hold (own row): sensed output valid after its edge, less 0.2 ns | at least 0 ns | 0.52 ns | ss_cold | timing | CI |
 | logic_failures, logic_checks, logic_reset_unknowns | 0, at least 1000, 0 | 0, 59072, 0 | none (Icarus) | logic | sim |
 
@@ -61,7 +62,7 @@ netlist without wires or clock tree), against 1.40 pJ for the array (0.140 mW at
 whole filter takes about 3.9 pJ a search. The plan's budget for the controller is 1.0 pJ, and that
 figure is still open. The sleep bench with the controller on transistors stops at tt with a
 simulator time-step failure as the header turns on, so wake_cycles and sleep_retention are pending;
-the sleep current above comes from a run before the last controller and header changes. Noise at
+at ff_hot the same bench ran through and met all three sleep rows. Noise at
 sf_cold and fs_hot, and match_hold at the corners other than ss_cold, had not finished when these
 figures were taken. Every row not met, and every part not built, stands in `signoff/pending` with
 its reason.
