@@ -93,6 +93,18 @@ Write bench stalled at ss_cold
    30 minutes, in CI and at the ss_cold crossing with low resistance. ``.option rshunt=1e12`` (1 pA
    a node), as in the header's bench, lets it run in seconds.
 
+Controller energy bench with pgood tied to on
+   The first energy run of the split controller tied pgood straight to on. The always-on half latches
+   pgood on its rising edge while on clears it, so the edge and the clear arrived together and pgood
+   was never latched: no search was taken and no match_valid came out. The bench now feeds pgood from
+   on through two kit delay cells, as the header's detector would, and gives 24 of 24 vectors.
+
+Sleep bench stopping at tt (open)
+   With the header's final, faster gate driver, the sleep bench at tt stops with "timestep too small"
+   at the supply feed node 3 ns after sleep falls, as the header turns on. With the earlier, slower
+   driver the same stimulus ran through at tt, and at ff_hot the final one runs through. The cause
+   is not found yet, so wake_cycles and sleep_retention stand on the pending list.
+
 Match-line segment
 ------------------
 
