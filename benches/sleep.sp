@@ -8,12 +8,26 @@ cam16x15 sleep: asleep from reset with the controller rail at its floor, then a 
 vvdd vdd_src 0 {vdd}
 vvddl vddl_src 0 {vddl}
 
-* Both controller halves run here as synthesised kit cells on transistors, with the header. vddc has
-* no preset: the operating point is taken asleep in reset with the header off, so vddc starts from its
-* DC floor at this corner, where the header's leakage meets the dead core's.
-* The shunts (1 pA a node) let the operating point converge at ss_cold with vddc floating, as in the
-* header's block bench. At ff_hot they add a few nA to the measured sleep current.
+* Both controller halves run here as synthesised kit cells on transistors, with the header. The
+* operating point is taken asleep in reset with the header off, and vddc is preset to its DC floor,
+* where the header's leakage meets the dead core's. The floors are those of this deck's operating point
+* with vddc free: ss_cold 57.0 mV, sf_cold 49.2 mV, tt 11.2 mV, fs_hot 8.56 mV, ff_hot 8.26 mV.
+* With vddc free, that operating point took over 25 CPU-minutes at ss_cold, against under 3 with the
+* preset. sf_cold and fs_hot take the preset of their supply; the deck prints the floor it sees
+* (vddc_floor_v, averaged over the current window).
+.param vfloor = {vdd < 1.1 ? 0.0570 : (vdd < 1.25 ? 0.0112 : 0.00826)}
+.ic v(vddc)={vfloor}
+* The shunts (1 pA a node) let the operating point converge at ss_cold, as in the header's block
+* bench. At ff_hot they add a few nA to the measured sleep current.
 .option rshunt=1e12
+* Trapezoidal integration with trtol 1 for this deck alone. With the configuration's settings (gear,
+* trtol 7) the run stopped with "timestep too small" as vddc ramped at tt and at fs_hot, and at
+* sf_cold it stepped across pgood's edge in one 0.35 ns step and left the pgood flip-flop's master
+* latch in the wrong state, so the macro never woke. Trapezoidal integration at trtol 7 stopped at
+* ss_cold and sf_cold instead. At trtol 1 the time step follows the core's power-up and the pgood
+* edge: at ss_cold it agrees with a backward-Euler run (gear, maxord 1) in every figure, in less than
+* half its time.
+.option method=trap trtol=1
 
 .include $ROOT/cells/cam_array.spice
 .include $ROOT/build/synth/cam_ctrl_core.spice

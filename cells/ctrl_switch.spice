@@ -20,12 +20,12 @@ xdrvr gate slew vss rppd w=0.5u l=1u
 xdrvn slew on vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 
 * decoupling on vddc
-* About 30 pF of nmos gate (12 fF/um2, 2400 um2). It sees no voltage in sleep, so it leaks
-* nothing there.
+* About 15 pF of nmos gate (12 fF/um2, 1200 um2). It sees no voltage in sleep, so it leaks
+* nothing there. 30 pF held the droop to 4.9% at ss_cold, but the wake then took 8.55 ns to pgood
+* at ss_cold, which left the controller too little of the 10 ns t_wake to take the first search;
+* 15 pF gives 6.8 ns and 7.1% of droop against the 10% budget.
 xdec0 vss vddc vss vss sg13_lv_nmos w=50u l=1u ng=10 m=12
 xdec1 vss vddc vss vss sg13_lv_nmos w=50u l=1u ng=10 m=12
-xdec2 vss vddc vss vss sg13_lv_nmos w=50u l=1u ng=10 m=12
-xdec3 vss vddc vss vss sg13_lv_nmos w=50u l=1u ng=10 m=12
 
 * power-good dividers
 * A skewed inverter can't trip at 90% of vdd, because its pmos is off once the input is within a

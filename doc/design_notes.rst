@@ -41,6 +41,15 @@ Macro benches too slow
    a 0.5 ns output step, the configuration restores trtol 7 (``set xtrtol=7``) and runs KLU with
    reltol 1e-3, which gives 15 to 20 ns a CPU-minute (see the bench costs).
 
+Operating point held by the latch preload
+   The macro benches held both nodes of all 240 latches with ``.ic``. At every iteration of the
+   operating point, ngspice clears the matrix row of each held node by a search over every node of
+   the circuit, so an iteration of the func bench's operating point cost about eight times a
+   transient one: 59 s of its 66 s of load time, in a 1 ns run at tt outside the configuration, and
+   14.5 s with no preload at all. Its plain Newton iterations also failed on every macro bench before
+   gmin stepping took over. The benches now hold only the true node of each latch, which its
+   complement follows, and the configuration sets ``noopiter``, which goes to gmin stepping at once.
+
 Time step too small at 35 ns
    With KLU and reltol 1e-3 the func bench stopped at 35 ns on a time step of 6e-22 s, with the
    default vntol and abstol and again with 10 uV and 10 pA. Its latches had no preload and started
@@ -99,11 +108,25 @@ Controller energy bench with pgood tied to on
    was never latched: no search was taken and no match_valid came out. The bench now feeds pgood from
    on through two kit delay cells, as the header's detector would, and gives 24 of 24 vectors.
 
-Sleep bench stopping at tt (open)
-   With the header's final, faster gate driver, the sleep bench at tt stops with "timestep too small"
-   at the supply feed node 3 ns after sleep falls, as the header turns on. With the earlier, slower
-   driver the same stimulus ran through at tt, and at ff_hot the final one runs through. The cause
-   is not found yet, so wake_cycles and sleep_retention stand on the pending list.
+Sleep bench stopping as the core powers up
+   With both controller halves on transistors, the sleep bench under the configuration's gear
+   integration (trtol 7) stopped with "timestep too small" at the supply feed 3 ns after sleep fell,
+   as vddc ramped, at tt and at fs_hot, with singular matrices reported in the core's clock nets.
+   A 1 pF capacitor on the feed node (gear, tt) did not move the stop, nor did Sparse in place of
+   KLU (trapezoidal, ss_cold). With trapezoidal integration at trtol 7 the run went through at tt, fs_hot and ff_hot but stopped at
+   ss_cold and sf_cold. Gear at sf_cold went through, but stepped across pgood's rising edge in
+   one 0.35 ns step, and the master latch of the flip-flop that latches pgood came out of that step
+   in the wrong state, so the macro never woke; a backward-Euler run (gear, maxord 1) of the same
+   deck woke in 3 cycles with 0 wrong bits. The sleep deck now runs trapezoidal integration at
+   trtol 1, which follows the power-up and the pgood edge with small steps; at ss_cold it gave the
+   same figures as the backward-Euler run (18 wrong bits and 4 cycles, the miss below) in 23 against
+   54 minutes.
+
+Operating point of the sleep bench at ss_cold
+   With vddc free in the operating point, gmin stepping at ss_cold took about 20 CPU-minutes on a
+   loaded machine (and over 13 in an earlier run that was stopped). The sleep deck now presets vddc
+   by ``.ic`` to the floor that its own free operating point gave at each corner, chosen by supply,
+   and the operating point at ss_cold takes under 3 minutes.
 
 Match-line segment
 ------------------
@@ -190,6 +213,17 @@ Detector leaking in sleep
 Wake too slow at ss_cold
    With a 0.5 um nmos under the gate driver's resistor, pgood rose 13 ns after sleep fell at
    ss_cold. A 1 um nmos and a 1 um rppd resistor give 8.5 ns there, with 12 mA of inrush at ff_hot.
+
+First search lost at ss_cold with 30 pF on vddc
+   With 30 pF of decoupling, pgood rose 8.8 ns after sleep fell in the whole macro at ss_cold
+   (8.55 ns in the header's bench), and the 1.2 ns left before the first edge was too little for
+   the latched pgood to reach the wake decision: the macro woke one edge late, the search on the
+   release edge was dropped and the next came a cycle late (18 wrong bits, 4 cycles). vddc passed
+   93% of vdd 6.7 ns after sleep fell and pgood followed 1.9 ns later, at 99%. A 2 um driver nmos
+   gave 7.1 ns but leaked 12.3 nA into the detector's 10 nA budget at ff_hot, and a longer one leaks
+   more in this kit; a wider comparator tail kept pgood from rising at all. Halving the decoupling
+   to 15 pF gives 6.8 ns at ss_cold with 7.1% droop against the 10% budget, and every row of the
+   header holds at the five corners and, for its functional rows, at the crossings.
 
 Operating point at ss_cold
    With vddc floating in sleep, the operating point at ss_cold failed every stepping method and

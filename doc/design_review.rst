@@ -174,8 +174,9 @@ design now covers them.
      - With the header open, vddc decays only by the core's leakage, so a 40 ns sleep never
        reaches the collapsed rail.
      - serious
-     - The sleep bench starts asleep in reset with the header off, so its operating point puts vddc
-       at its DC floor for that corner; the wake ramps from there.
+     - The sleep bench starts asleep in reset with the header off and vddc preset to its DC floor
+       for that corner, the floor that its own operating point gives with vddc free; the wake ramps
+       from there.
      - sleep bench (prints ``vddc_floor_v``); header block bench.
    * - 21
      - pgood used as a live reset resets the pipeline on normal droop.

@@ -7,13 +7,14 @@ misses included, are kept here. All figures are from the schematic.
 Crossings
 ---------
 
-``make crossings`` runs every block bench of ``signoff/blocks.toml`` except the header's at five
+``make crossings`` runs every block bench of ``signoff/blocks.toml`` except the flip-flop's at five
 corners that the specification's ranges allow beyond its own five: slow and cold at high supply
 (ss_cold_hv: ss, 1.32 V, -40 C), fast and hot at low supply (ff_hot_lv: ff, 1.08 V, 85 C), slow
 and hot (ss_hot: ss, 1.08 V, 85 C), and the kit's resistor and capacitor corners opposite to the
 transistor corner (ss_cold_rc_best: ss, 1.08 V, -40 C with res and cap bcs; ff_hot_rc_worst: ff,
 1.32 V, 85 C with res and cap wcs). It was run once, with ``signoff run
-benches/sweeps/crossings.toml -j 2``.
+benches/sweeps/crossings.toml -j 2``, before the header's bench was part of it; the header's bench
+and the write bench's missing crossing were run afterwards (below).
 
 Every functional row held at every crossing except where the table says otherwise. The worst
 figure of each row, with its corner:
@@ -71,12 +72,62 @@ figure of each row, with its corner:
      - ff_hot_rc_worst
    * - write column errors, bit line fall
      - 0, at most 2 ns
-     - not measured at ss_cold_rc_best
-     - met at the other four
+     - 0 cells, 0.655 ns
+     - ss_cold_rc_best (the rerun below)
 
-The write bench did not finish within signoff's 30-minute time-out at ss_cold_rc_best, so that
-case has no figure. It is listed in ``signoff/pending``. The miss energy of a segment
+In that run the write bench did not finish within signoff's 30-minute time-out at ss_cold_rc_best.
+The cause, a stall at the first step that shunts of 1 pA a node remove, was found afterwards, and
+that crossing was run again alone (``signoff sim benches/sweeps/crossings.toml blk_write --corner
+ss_cold_rc_best``): 0 write errors, bit line at 10% in 0.655 ns. The miss energy of a segment
 (``segment_energy``, already open at tt) reaches 55 fJ at ff_hot_rc_worst.
+
+The header's bench was added to the crossings afterwards, with its functional rows at every
+crossing, and run alone (``signoff sim benches/sweeps/crossings.toml blk_switch -j 2``), first
+with 30 pF of decoupling on vddc and again with the final 15 pF (see the design notes: the whole
+macro could not take its first search at ss_cold within t_wake). Each row held at each crossing
+in both runs. The worst figures:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst, 30 pF
+     - Worst, 15 pF (final)
+     - Corner
+   * - inrush peak
+     - at most 20 mA
+     - 12.1 mA
+     - 10.1 mA
+     - ff_hot_rc_worst
+   * - stored bits flipped through sleep, wake and running
+     - 0
+     - 0
+     - 0
+     - every crossing
+   * - t_wake, sleep falling to pgood rising from the collapsed rail
+     - at most 10 ns
+     - 9.46 ns
+     - 7.36 ns
+     - ss_hot
+   * - vddc when pgood rises
+     - at least 90%
+     - 96.8%
+     - 97.9%
+     - ff_hot_rc_worst
+   * - pgood while on is low
+     - at most 108 mV
+     - 0.57 mV
+     - 0.57 mV
+     - ff_hot_lv
+
+The bench presets vddc to a floor chosen by supply, so at the crossings whose supply belongs to
+another temperature the preset is off the floor that the bench then finds: at ff_hot_lv the preset
+is 55.9 mV against a floor of 9.3 mV, and the decoupling's discharge shows as -364 nA (-424 nA
+with 30 pF) in the detector's current, a figure that no crossing row judges. The budget rows of the
+header (droop, off current, detector current, bit disturbance) are set at one corner each and were
+not held here; for the record, the droop with 15 pF reaches 10.1% at ff_hot_rc_worst, where the
+droop budget of 10% is not stated.
 
 Noise phase
 -----------
@@ -87,9 +138,11 @@ mid-precharge (phase 0.25 of the period after the rising edge), the evaluate edg
 (0.75) and the sensing instant (0.85, the capture edge less 1.5 ns). The CI bench runs phase 0.5
 at every corner.
 
-So far the sweep has been run at ss_cold for phases 0.25, 0.75 and 0.85, each with
-``signoff sim benches/sweeps/noise_phases.toml noise --corner ss_cold --at noise_phase=PHASE``,
-after the controller stand-ins moved onto the macro's vdd:
+The sweep was run phase by phase, with ``signoff sim benches/sweeps/noise_phases.toml noise
+--corner CORNER --at noise_phase=PHASE``: at ss_cold after the controller stand-ins moved onto the
+macro's vdd, and at ff_hot for three phases in one command (``--at noise_phase=0.25,0.75,0.85
+-j 2``) after the latch preload was cut to one node a latch and the configuration took
+``noopiter``:
 
 .. list-table::
    :header-rows: 1
@@ -106,7 +159,18 @@ after the controller stand-ins moved onto the macro's vdd:
    * - ss_cold
      - 0.85 (sensing instant)
      - 0 of 384
+   * - ff_hot
+     - 0.25 (mid-precharge)
+     - 0 of 384
+   * - ff_hot
+     - 0.75 (mid-evaluate)
+     - 0 of 384
+   * - ff_hot
+     - 0.85 (sensing instant)
+     - 0 of 384
 
-Phase 0.5 at ss_cold comes from the CI run. The four phases at ff_hot have not been run, and the
-sweep stays on the pending list until they have. No phase has yet shown a wrong bit, so CI keeps
-the evaluate edge.
+Phase 0.5 at both corners, 0 of 384 each, comes from the CI run of the macro configuration on
+the state before the preload change; the final CI run holds it again at every corner. No
+phase showed a wrong bit at either corner, so no phase is worse by this figure, and CI keeps the
+evaluate edge. The three ff_hot runs took 5828 CPU-seconds together while the machine was fully
+loaded.

@@ -178,6 +178,61 @@ class TimingTest(unittest.TestCase):
         self.assertAlmostEqual(settle * 1e9, 1.5, delta=0.06)
 
 
+class FuncTest(unittest.TestCase):
+    """The main-function figures: the match stream of MatchTest and the hold of two sensed outputs."""
+
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name) / "waves.txt"
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def waves(self, holds, with_outputs=True):
+        """m1_0 and m1_1 are high in the evaluate phases from the first to the third edge, and stay
+        high for their hold after each capturing edge. The registered match vector is right."""
+        edges = list(range(1, 9))
+
+        def sensed(hold):
+            def level(time):
+                phase = time % TCLK
+                if not 1 * TCLK <= time < 4 * TCLK:
+                    return 0.0
+                return VDD if phase >= 6.0e-9 or (time >= 2 * TCLK and phase < hold) else 0.0
+            return level
+
+        def registered(word):
+            return lambda time: VDD if word == 0 and 4 * TCLK + 0.5e-9 <= time < 5 * TCLK + 0.5e-9 else 0.0
+
+        columns = {"v(clk)": lambda time: clock_level(time, edges),
+                   "v(c_match_valid)": lambda time: VDD if 4 * TCLK + 0.5e-9 <= time < 5 * TCLK + 0.5e-9 else 0.0}
+        for word in range(measure.WORDS):
+            columns[f"v(c_match{word})"] = registered(word)
+        if with_outputs:
+            for segment in (1, 2, 3):
+                for word in range(measure.WORDS):
+                    if segment == 1 and word < 2:
+                        columns[f"v(m{segment}_{word})"] = sensed(holds[word])
+                    else:
+                        columns[f"v(m{segment}_{word})"] = lambda time: 0.0
+        build(columns, 9 * TCLK, self.path)
+        return measure.read_waves(self.path)
+
+    def case(self):
+        return {"clocked_edges": list(range(1, 9)), "searches": [{"edge": 1, "expected": 0x0001, "latency": 3}]}
+
+    def test_known_hold_in_both_orders(self):
+        for holds in ((0.5e-9, 0.3e-9), (0.3e-9, 0.5e-9)):
+            found = measure.figures("func", self.waves(holds), self.case(), VDD, TCLK)
+            self.assertEqual((found["wrong_bits"], found["checked_bits"]), (0, 16))
+            self.assertAlmostEqual(found["hold_ns"], 0.3, delta=0.06)
+            self.assertAlmostEqual(found["hold_margin_ns"], 0.1, delta=0.06)
+
+    def test_missing_outputs_fail(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.figures("func", self.waves((0.3e-9, 0.3e-9), with_outputs=False), self.case(), VDD, TCLK)
+
+
 class MarginTest(unittest.TestCase):
     """A column of two words: word 0 holds key 0, word 1 holds key 1. Match lines fall linearly on a
     miss, and each output falls when its line crosses the word's own trip point."""

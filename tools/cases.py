@@ -135,9 +135,11 @@ def preload(pattern, seed, cell=ARRAY_CELL, words=WORDS):
             segment = segment_of(bit)
             value = (pattern[word] >> bit) & 1
             names = {"word": word, "segment": segment, "bit": bit % SEGMENT_BITS}
+            # Only the true node is held: the latch sets its complement in the operating point, and
+            # ngspice pays a pass over every node of the circuit for each held node at every iteration
+            # of the operating point, so holding both nodes doubled its cost.
             true_node = cell.format(node="d", **names)
-            comp_node = cell.format(node="db", **names)
-            lines.append(f".ic v({true_node})={{{value}*vdd}} v({comp_node})={{{1 - value}*vdd}}")
+            lines.append(f".ic v({true_node})={{{value}*vdd}}")
     return "\n".join(lines) + "\n"
 
 
@@ -304,9 +306,9 @@ def margin_column(rng, seed):
     for word, value in enumerate(words):
         for bit in range(SEGMENT_BITS):
             level = (value >> bit) & 1
+            # the true node only, as in preload()
             true_node = COLUMN_CELL.format(word=word, bit=bit, node="d")
-            comp_node = COLUMN_CELL.format(word=word, bit=bit, node="db")
-            lines.append(f".ic v({true_node})={{{level}*vdd}} v({comp_node})={{{1 - level}*vdd}}")
+            lines.append(f".ic v({true_node})={{{level}*vdd}}")
     keys_lines = []
     for bit in range(SEGMENT_BITS):
         levels = [(searched >> bit) & 1 for searched in keys] + [(keys[-1] >> bit) & 1]

@@ -10,6 +10,8 @@ from bisect import bisect_left
 from pathlib import Path
 
 WORDS = 16
+# time that the controller's registers need a sensed output to stay valid after its capturing edge
+CAPTURE_HOLD = 0.2e-9
 
 
 class MeasureError(Exception):
@@ -305,9 +307,16 @@ def figures(kind, waves, case, vdd, tclk):
             result["wake_cycles"] = wake_cycles(case, latencies)
             result["sleep_current_ua"] = sleep_current(waves, case, tclk) * 1e6
         return result
+    if kind == "func":
+        # The main-function run also gives the hold of the sensed outputs, so that it is held at every
+        # corner without a timing run at each.
+        wrong, checked, _ = check_matches(waves, case, vdd)
+        _, hold = settle_and_hold(waves, case, vdd)
+        return {"wrong_bits": wrong, "checked_bits": checked, "hold_ns": hold * 1e9,
+                "hold_margin_ns": (hold - CAPTURE_HOLD) * 1e9}
     if kind == "timing":
         settle, hold = settle_and_hold(waves, case, vdd)
-        return {"settle_margin_ns": settle * 1e9, "hold_ns": hold * 1e9, "hold_margin_ns": (hold - 0.2e-9) * 1e9}
+        return {"settle_margin_ns": settle * 1e9, "hold_ns": hold * 1e9, "hold_margin_ns": (hold - CAPTURE_HOLD) * 1e9}
     if kind == "margin":
         return {"margin_mv": sense_margin(waves, case, vdd) * 1e3}
     if kind == "power":
@@ -320,7 +329,7 @@ def figures(kind, waves, case, vdd, tclk):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["match", "timing", "margin", "power", "ratio"])
+    parser.add_argument("kind", choices=["match", "func", "timing", "margin", "power", "ratio"])
     parser.add_argument("case", type=Path, help="expected results written by tools/cases.py")
     parser.add_argument("--waves", type=Path, help="default: $SIGNOFF_DIR/waves.txt")
     parser.add_argument("--vdd", type=float, help="default: $SIGNOFF_VDD")
