@@ -113,3 +113,37 @@ after func, margin, noise, timing, power and ratio, was still running at five co
 goes over the 90-minute limit, mostly through the sleep bench with the controller on transistors
 (about 21 CPU-minutes a corner) and the noise bench (about 30). Listing the sleep bench earlier in
 ``signoff/cam.toml`` would shorten the tail, and has not been tried.
+
+After the operating-point repair
+--------------------------------
+
+The macro benches now hold one node a latch in their preload and the configuration sets
+``noopiter`` (see the design notes), match_hold comes from the func bench, so the timing bench runs
+only at ss_cold (at both periods), and the sleep bench runs trapezoidal integration at trtol 1 with
+vddc preset to its floor. Figures from ``signoff sim`` runs of this state, each taken while seven
+to nine single-threaded runs shared the eight cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - CPU
+   * - func (430 ns)
+     - tt
+     - 1904 s (2186 s before, as loaded)
+   * - margin, a sample
+     - ss_cold
+     - 65 s
+   * - noise, a phase
+     - ff_hot
+     - about 1940 s (three phases in 5828 s)
+   * - sleep, five corners in one command (-j 5)
+     - all five
+     - 7046 s in all, 1555 s of wall time
+
+A 1 ns run of the func deck spent 62 s in its operating point with both nodes of each latch held,
+29 s with ``noopiter``, and 14.5 s of load time with no preload at all (tt, outside the
+configuration). The sleep bench at trtol 1 costs about twice its earlier trtol 7 runs (about 23
+against 12 CPU-minutes at ss_cold, as loaded); a backward-Euler run of it took 54. Its operating
+point with vddc free took about 20 CPU-minutes at ss_cold; with the preset it takes under 3.

@@ -225,6 +225,16 @@ First search lost at ss_cold with 30 pF on vddc
    to 15 pF gives 6.8 ns at ss_cold with 7.1% droop against the 10% budget, and every row of the
    header holds at the five corners and, for its functional rows, at the crossings.
 
+First search lost at ss_cold (open)
+   With 15 pF, pgood rises 7.0 ns after sleep falls in the whole macro at ss_cold and the macro
+   wakes on the release edge (asleep falls 0.95 ns after it), but the search of that edge still
+   gives no vector, while the two behind it come out on time. The logic bench holds the same
+   sequence in RTL, so the loss is in the timing of the core's first edge after its reset is
+   released, which has not been traced yet. The measurement counted those later vectors against
+   the searches before them and reported 4 wake cycles from a wrong vector; it now takes only a
+   correct vector as a wake, and the run gives no wake figure at ss_cold. The macro wakes right
+   at tt, sf_cold, fs_hot and ff_hot.
+
 Operating point at ss_cold
    With vddc floating in sleep, the operating point at ss_cold failed every stepping method and
    fell back to a transient one (vddc at 28 mV), and the transient's own operating point then

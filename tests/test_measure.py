@@ -109,6 +109,19 @@ class MatchTest(unittest.TestCase):
         self.assertEqual(wrong, 0)
         self.assertEqual(measure.wake_cycles(case, latencies), 2)
 
+    def test_wrong_vector_on_release_edge_is_no_wake(self):
+        # The release search's vector is missing, and the next search's vector comes within its
+        # window: it is counted wrong, and it gives no wake.
+        edges = [1, 2, 3, 7, 8, 9, 10, 11]
+        waves = self.waves({10: 0x0002}, edges=edges)
+        case = self.case([(7, 0x0004), (8, 0x0002)], edges=edges)
+        case["searches"][0]["latency"] = 5
+        case["release_edge"] = 7
+        wrong, _, latencies = measure.check_matches(waves, case, VDD)
+        self.assertEqual((wrong, latencies), (2 + 16, [None, None]))
+        with self.assertRaises(measure.MeasureError):
+            measure.wake_cycles(case, latencies)
+
     def test_missing_file_fails(self):
         with self.assertRaises(measure.MeasureError):
             measure.read_waves(Path(self.folder.name) / "none.txt")

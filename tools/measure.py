@@ -132,7 +132,8 @@ def sampled_vectors(waves, vdd):
 def check_matches(waves, case, vdd):
     """Wrong and compared match bits. Valid vectors are taken in order, one a search, each within the
     search's latency; a missing vector counts all its bits wrong, and so does a valid vector that no
-    search explains."""
+    search explains. The latency of a search is kept only where its vector came out right, and is
+    None otherwise."""
     clocked = case["clocked_edges"]
     samples = sampled_vectors(waves, vdd)
     if len(samples) < len(clocked) - 1:
@@ -151,7 +152,7 @@ def check_matches(waves, case, vdd):
         if position < len(valid) and valid[position][0] <= search["edge"] + search["latency"]:
             edge, vector = valid[position]
             wrong += bin(vector ^ search["expected"]).count("1")
-            latencies.append(edge - search["edge"])
+            latencies.append(edge - search["edge"] if vector == search["expected"] else None)
             position += 1
         else:
             wrong += WORDS
@@ -166,7 +167,7 @@ def wake_cycles(case, latencies):
     for search, latency in zip(case["searches"], latencies):
         if search["edge"] == release:
             if latency is None:
-                raise MeasureError("the search on the release edge gave no match vector")
+                raise MeasureError("the search on the release edge gave no correct match vector")
             return latency
     raise MeasureError("no search is issued on the release edge")
 
