@@ -12,8 +12,8 @@ vvddl vddl_src 0 {vddl}
 * operating point is taken asleep in reset with the header off, and vddc is preset to its DC floor,
 * where the header's leakage meets the dead core's. The floors are those of this deck's operating point
 * with vddc free: ss_cold 57.0 mV, sf_cold 49.2 mV, tt 11.2 mV, fs_hot 8.56 mV, ff_hot 8.26 mV.
-* With vddc free, that operating point took over 25 CPU-minutes at ss_cold, against under 3 with the
-* preset. sf_cold and fs_hot take the preset of their supply; the deck prints the floor it sees
+* With vddc free, that operating point took about 20 CPU-minutes at ss_cold, against under 3 with
+* the preset. sf_cold and fs_hot take the preset of their supply; the deck prints the floor it sees
 * (vddc_floor_v, averaged over the current window).
 .param vfloor = {vdd < 1.1 ? 0.0570 : (vdd < 1.25 ? 0.0112 : 0.00826)}
 .ic v(vddc)={vfloor}
@@ -25,8 +25,8 @@ vvddl vddl_src 0 {vddl}
 * sf_cold it stepped across pgood's edge in one 0.35 ns step and left the pgood flip-flop's master
 * latch in the wrong state, so the macro never woke. Trapezoidal integration at trtol 7 stopped at
 * ss_cold and sf_cold instead. At trtol 1 the time step follows the core's power-up and the pgood
-* edge: at ss_cold it agrees with a backward-Euler run (gear, maxord 1) in every figure, in less than
-* half its time.
+* edge: at ss_cold it gives the wrong bits and wake cycles of a backward-Euler run (gear, maxord 1),
+* in less than half its time.
 .option method=trap trtol=1
 
 .include $ROOT/cells/cam_array.spice

@@ -228,12 +228,17 @@ First search lost at ss_cold with 30 pF on vddc
 First search lost at ss_cold (open)
    With 15 pF, pgood rises 7.0 ns after sleep falls in the whole macro at ss_cold and the macro
    wakes on the release edge (asleep falls 0.95 ns after it), but the search of that edge still
-   gives no vector, while the two behind it come out on time. The logic bench holds the same
-   sequence in RTL, so the loss is in the timing of the core's first edge after its reset is
-   released, which has not been traced yet. The measurement counted those later vectors against
-   the searches before them and reported 4 wake cycles from a wrong vector; it now takes only a
-   correct vector as a wake, and the run gives no wake figure at ss_cold. The macro wakes right
-   at tt, sf_cold, fs_hot and ff_hot.
+   gives no vector, while the two behind it come out on time. A run with the core's nets saved
+   (outside CI) shows the cause: ``core_rst_n``, the reset of the core's 105 flip-flops, comes from
+   one ``sg13g2_and2_1`` in the always-on half, which is synthesised on its own without the core's
+   load, and at ss_cold it rises over about 4 ns (0.23 V at 88 ns, 0.80 V at the release edge at
+   90 ns). ``accept``, which synthesis derives from the same net (``nor2b`` of sleep and
+   ``core_rst_n``), rises 0.4 ns before the edge, so the always-on half wakes while the core's en1
+   flip-flop is still held in reset and drops the search. The mend is a driver sized for that load
+   (the buffer tree that place and route would insert), not made yet. The measurement counted the
+   later vectors against the searches before them and reported 4 wake cycles from a wrong vector;
+   it now takes only a correct vector as a wake, and the run gives no wake figure at ss_cold. The
+   macro wakes right at tt, sf_cold, fs_hot and ff_hot.
 
 Operating point at ss_cold
    With vddc floating in sleep, the operating point at ss_cold failed every stepping method and
