@@ -147,3 +147,12 @@ A 1 ns run of the func deck spent 62 s in its operating point with both nodes of
 configuration). The sleep bench at trtol 1 costs about twice its earlier trtol 7 runs (about 23
 against 12 CPU-minutes at ss_cold, as loaded); a backward-Euler run of it took 54. Its operating
 point with vddc free took about 20 CPU-minutes at ss_cold; with the preset it takes under 3.
+
+One ``.ci/run`` of this state on a clean clone (commit b315a56, which differs from the final one only
+in comments and pending reasons) took 91 minutes of wall time on the eight cores, with 623
+CPU-minutes of user time, and ended green (both configurations SIGNOFF OPEN, every failing item on
+the pending list). The block configuration took 18 minutes beside the macro one. For about 35 of
+those minutes one more sleep run outside CI shared the machine. The macro configuration's tail is
+the sleep bench: its five runs start last, after func, timing, margin, noise, power and ratio, and
+each takes 23 to 28 CPU-minutes at trtol 1 on a loaded machine. The run stays over the 90-minute
+aim of the plan; every bench and row is kept.

@@ -37,8 +37,9 @@ Every figure below is from the schematic: transistor-level blocks with estimated
 func, timing, margin, noise, power and ratio benches the controller runs as RTL in ngspice's d_cosim
 (Verilator); in the sleep bench both controller halves run as synthesised kit cells on transistors
 with the header. No block is drawn yet, so no figure is from an extracted layout. Figures marked CI
-come from the `signoff run signoff/cam.toml` of the CI script on a clean clone of this state; the
-others from `signoff sim signoff/cam.toml BENCH --corner CORNER` of the bench named.
+come from the `signoff run signoff/cam.toml` of one `.ci/run` on a clean clone of this state (its
+commit differs from this one only in comments and pending reasons); those marked sim come from
+`signoff sim signoff/cam.toml BENCH` runs of the bench named, outside CI.
 
 | Row | Limit | Figure | Corner | Bench | Run |
 |---|---|---|---|---|---|
@@ -47,25 +48,25 @@ others from `signoff sim signoff/cam.toml BENCH --corner CORNER` of the bench na
 | settle_margin_150mhz (stretch) | at least 1.5 ns | 1.92 ns | ss_cold | timing | CI |
 | sense_margin: match line from the trip point at the sensing instant, 20 samples | at least 100 mV | 221 mV | ss_cold | margin | CI |
 | sense_margin, 20 samples | at least 100 mV | 364 mV | tt | margin | CI |
-| noise_wrong_bits: 24 searches with 100 mV of supply noise | 0 | 0 of 384 | tt, ss_cold, ff_hot | noise | CI |
-| search_power: random keys against random data | at most 0.4 mW | 0.140 mW | tt | power | sim |
+| noise_wrong_bits: 24 searches with 100 mV of supply noise | 0 | 0 of 384 at every corner | all five | noise | CI |
+| search_power: random keys against random data | at most 0.4 mW | 0.140 mW | tt | power | CI |
 | energy_ratio: key missing every word in segment one, plain against forced | at most 60% | 41.3% | tt | ratio | CI |
 | energy_ratio_stretch | at most 45% | 41.3% | tt | ratio | CI |
-| sleep_current, both rails, data retained, controller on transistors from vddc's floor (7 mV) | at most 2 uA | 1.39 uA | ff_hot | sleep | CI |
-| wake_cycles, sleep_retention (pending: the bench stalls at tt) | at most 5, 0 | 3, 0 of 48 | ff_hot | sleep | CI |
-| match_hold (own row): sensed output valid after its edge, less 0.2 ns | at least 0 ns | 0.52 ns | ss_cold | timing | CI |
-| logic_failures, logic_checks, logic_reset_unknowns | 0, at least 1000, 0 | 0, 59072, 0 | none (Icarus) | logic | sim |
+| sleep_current, both rails, data retained, controller on transistors from vddc's floor | at most 2 uA | 1.39 uA | ff_hot | sleep | CI |
+| wake_cycles, sleep_retention | at most 5, 0 | 3, 0 of 48 | tt, sf_cold, fs_hot, ff_hot | sleep | CI |
+| wake_cycles, sleep_retention (pending) | at most 5, 0 | no correct vector for the release search; 18 of 48 bits wrong as counted before the wake measurement was mended | ss_cold | sleep | sim |
+| match_hold (own row): sensed output valid after its edge, less 0.2 ns | at least 0 ns | 0.19 ns (0.30 at tt, 0.52 at ss_cold) | ff_hot | func | CI |
+| logic_failures, logic_checks, logic_reset_unknowns | 0, at least 1000, 0 | met (0 failures, 0 unknowns) | none (Icarus) | logic | CI |
 
 The controller is outside the power row. On transistors at tt, with each register group
 clock-gated, it draws 2.54 pJ a search (`ctrl_energy`, 24 back-to-back random searches, synthesised
 netlist without wires or clock tree), against 1.40 pJ for the array (0.140 mW at 100 MHz), so the
 whole filter takes about 3.9 pJ a search. The plan's budget for the controller is 1.0 pJ, and that
-figure is still open. The sleep bench with the controller on transistors stops at tt with a
-simulator time-step failure as the header turns on, so wake_cycles and sleep_retention are pending;
-at ff_hot the same bench ran through and met all three sleep rows. Noise at
-sf_cold and fs_hot, and match_hold at the corners other than ss_cold, had not finished when these
-figures were taken. Every row not met, and every part not built, stands in `signoff/pending` with
-its reason.
+figure is still open. At ss_cold the macro wakes on the release edge but drops that edge's search:
+the reset release of the core's 105 flip-flops comes from one small gate of the always-on half,
+synthesised without the core's load, and is still rising at the edge (see the design notes), so
+wake_cycles and sleep_retention stand on the pending list. Every row not met, and every part not
+built, stands in `signoff/pending` with its reason.
 
 ## Use
 
