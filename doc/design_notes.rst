@@ -218,8 +218,8 @@ First search lost at ss_cold with 30 pF on vddc
    With 30 pF of decoupling, pgood rose 8.8 ns after sleep fell in the whole macro at ss_cold
    (8.55 ns in the header's bench), and the 1.2 ns left before the first edge was too little for
    the latched pgood to reach the wake decision: the macro woke one edge late, the search on the
-   release edge was dropped and the next came a cycle late (18 wrong bits, 4 cycles). vddc passed
-   93% of vdd 6.7 ns after sleep fell and pgood followed 1.9 ns later, at 99%. A 2 um driver nmos
+   release edge was dropped and the next came a cycle late (18 wrong bits, 4 cycles). In the
+   header's bench vddc passed 93% of vdd 6.7 ns after sleep fell and pgood followed 1.9 ns later, at 99%. A 2 um driver nmos
    gave 7.1 ns but leaked 12.3 nA into the detector's 10 nA budget at ff_hot, and a longer one leaks
    more in this kit; a wider comparator tail kept pgood from rising at all. Halving the decoupling
    to 15 pF gives 6.8 ns at ss_cold with 7.1% droop against the 10% budget, and every row of the
