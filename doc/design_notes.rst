@@ -225,20 +225,23 @@ First search lost at ss_cold with 30 pF on vddc
    to 15 pF gives 6.8 ns at ss_cold with 7.1% droop against the 10% budget, and every row of the
    header holds at the five corners and, for its functional rows, at the crossings.
 
-First search lost at ss_cold (open)
+First search lost at ss_cold: the core's reset
    With 15 pF, pgood rises 7.0 ns after sleep falls in the whole macro at ss_cold and the macro
-   wakes on the release edge (asleep falls 0.95 ns after it), but the search of that edge still
-   gives no vector, while the two behind it come out on time. A run with the core's nets saved
-   (outside CI) shows the cause: ``core_rst_n``, the reset of the core's 105 flip-flops, comes from
+   woke on the release edge (asleep fell 0.95 ns after it), but the search of that edge still
+   gave no vector, while the two behind it came out on time. A run with the core's nets saved
+   (outside CI) showed the cause: ``core_rst_n``, the reset of the core's 105 flip-flops, came from
    one ``sg13g2_and2_1`` in the always-on half, which is synthesised on its own without the core's
-   load, and at ss_cold it rises over about 4 ns (0.23 V at 88 ns, 0.80 V at the release edge at
-   90 ns). ``accept``, which synthesis derives from the same net (``nor2b`` of sleep and
-   ``core_rst_n``), rises 0.4 ns before the edge, so the always-on half wakes while the core's en1
-   flip-flop is still held in reset and drops the search. The mend is a driver sized for that load
-   (the buffer tree that place and route would insert), not made yet. The measurement counted the
-   later vectors against the searches before them and reported 4 wake cycles from a wrong vector;
-   it now takes only a correct vector as a wake, and the run gives no wake figure at ss_cold. The
-   macro wakes right at tt, sf_cold, fs_hot and ff_hot.
+   load (about 0.54 pF of reset pins, over the cell's 0.3 pF), and at ss_cold it rose over about
+   4 ns (0.23 V at 88 ns, 0.80 V at the release edge at 90 ns). ``accept``, which synthesis derives
+   from the same net (``nor2b`` of sleep and ``core_rst_n``), rose 0.4 ns before the edge, so the
+   always-on half woke while the core's en1 flip-flop was still held in reset and dropped the
+   search. Fix: the core takes its reset through a kit ``sg13g2_buf_8`` at its input
+   (``cam_reset_buffer``), so the always-on gate drives one buffer input and the buffer drives the
+   reset pins. The sleep bench (``signoff sim``, this state) then gives 3 wake cycles and 0 of 48
+   wrong bits at all five corners, ss_cold included. The measurement had counted the later vectors
+   against the searches before them and reported 4 wake cycles from a wrong vector; it now takes
+   only a correct vector as a wake. Place and route will rebuild this buffer as part of its reset
+   tree, and must keep the same release ahead of the first edge.
 
 Operating point at ss_cold
    With vddc floating in sleep, the operating point at ss_cold failed every stepping method and

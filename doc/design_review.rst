@@ -187,8 +187,11 @@ design now covers them.
    * - 22
      - rst_n never reached the core, so a reset during sleep gave an all-zero valid vector.
      - serious
-     - The core's reset comes from ``cam_ctrl_aon``: synchronised rst_n, or latched pgood low.
-     - logic bench: rst_n asserted asleep and awake, in either half of the cycle, then searches.
+     - The core's reset comes from ``cam_ctrl_aon``: synchronised rst_n, or latched pgood low. It
+       reaches the core's 105 flip-flops through a kit buffer at the core's input.
+     - logic bench: rst_n asserted asleep and awake, in either half of the cycle, then searches;
+       sleep bench at every corner (without the buffer, a slow release at ss_cold dropped the
+       first search of a wake).
    * - 23
      - pgood sampled on both sides: with a late pgood one side wakes and the other doesn't.
      - serious

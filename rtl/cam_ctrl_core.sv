@@ -49,6 +49,12 @@ module cam_ctrl_core (
     reg [15:0] hit1, hit2;
     reg [3:0]  write_addr;
 
+    // The reset reaches all 105 flip-flops of this half. Synthesis alone leaves it on the one gate of
+    // cam_ctrl_aon that makes it, which at ss_cold rose over about 4 ns and still held en1 at the
+    // first edge of a wake; a kit buffer at the input gives the flip-flops a sharp release.
+    wire reset_n;
+    cam_reset_buffer reset_buffer (.in(rst_n), .out(reset_n));
+
     assign busy = en1 | valid2 | valid3;
 
     // A write is refused on an edge that takes a search, and while a search is in flight, so no word
@@ -79,8 +85,8 @@ module cam_ctrl_core (
     // A search goes on to segment two only if run was high through its first cycle, that is if
     // cam_ctrl_aon woke on the edge that took it. In RTL the two always agree, and in silicon this
     // drops the search that met the release of the core's reset.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             en1         <= 1'b0;
             force1      <= 1'b0;
             valid2      <= 1'b0;
@@ -100,8 +106,8 @@ module cam_ctrl_core (
     end
 
     // key
-    always_ff @(posedge clk_key or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk_key or negedge reset_n)
+        if (!reset_n) begin
             drive_key1 <= 5'd0;
             key_mid    <= 5'd0;
             key_top    <= 5'd0;
@@ -112,8 +118,8 @@ module cam_ctrl_core (
         end
 
     // segment one results
-    always_ff @(posedge clk_stage2 or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk_stage2 or negedge reset_n)
+        if (!reset_n) begin
             hit1     <= 16'd0;
             key_top2 <= 5'd0;
         end else begin
@@ -122,23 +128,23 @@ module cam_ctrl_core (
         end
 
     // Segments two and three move their global lines only when their receivers will fire.
-    always_ff @(posedge clk_mid or negedge rst_n)
-        if (!rst_n) drive_key2 <= 5'd0;
+    always_ff @(posedge clk_mid or negedge reset_n)
+        if (!reset_n) drive_key2 <= 5'd0;
         else        drive_key2 <= key_mid;
 
-    always_ff @(posedge clk_top or negedge rst_n)
-        if (!rst_n) drive_key3 <= 5'd0;
+    always_ff @(posedge clk_top or negedge reset_n)
+        if (!reset_n) drive_key3 <= 5'd0;
         else        drive_key3 <= key_top2;
 
     assign akey = {drive_key3, drive_key2, drive_key1};
 
     // segment two and three results
-    always_ff @(posedge clk_stage3 or negedge rst_n)
-        if (!rst_n) hit2 <= 16'd0;
+    always_ff @(posedge clk_stage3 or negedge reset_n)
+        if (!reset_n) hit2 <= 16'd0;
         else        hit2 <= hit2_next;
 
-    always_ff @(posedge clk_match or negedge rst_n)
-        if (!rst_n) match <= 16'd0;
+    always_ff @(posedge clk_match or negedge reset_n)
+        if (!reset_n) match <= 16'd0;
         else        match <= m3 & hit2;
 
     // hit1 and hit2 keep the last search's words between searches, so the enables are masked by valid
@@ -148,12 +154,12 @@ module cam_ctrl_core (
     // write port
     // The word line opens in the low half of the cycle after the write is taken, once the write
     // drivers have had the high half to set the bit lines.
-    always_ff @(posedge clk or negedge rst_n)
-        if (!rst_n) wen <= 1'b0;
+    always_ff @(posedge clk or negedge reset_n)
+        if (!reset_n) wen <= 1'b0;
         else        wen <= take_write;
 
-    always_ff @(posedge clk_write or negedge rst_n)
-        if (!rst_n) begin
+    always_ff @(posedge clk_write or negedge reset_n)
+        if (!reset_n) begin
             write_addr <= 4'd0;
             wdata      <= 15'd0;
         end else begin
@@ -164,6 +170,24 @@ module cam_ctrl_core (
     assign wl = (16'd1 << write_addr) & {16{wen && !clk}};
 
 endmodule
+
+// Reset buffer: a kit sg13g2_buf_8 in synthesis, whose input is one load for the driver in
+// cam_ctrl_aon and whose output drives the 105 reset pins (about 0.54 pF with the kit's pin
+// capacitance, inside the cell's 2.4 pF). A wire for Icarus and Verilator.
+/* verilator lint_off DECLFILENAME */
+module cam_reset_buffer (
+    input  wire in,
+    output wire out
+);
+
+`ifdef SYNTHESIS
+    sg13g2_buf_8 kit_buffer (.X(out), .A(in));
+`else
+    assign out = in;
+`endif
+
+endmodule
+/* verilator lint_on DECLFILENAME */
 
 // Latch-based clock gate: the enable is taken while clk is low and held through the high half.
 // Synthesis gets the kit's cell; the latch model is for Icarus and Verilator. It lives in this file

@@ -53,8 +53,7 @@ commit differs from this one only in comments and pending reasons); those marked
 | energy_ratio: key missing every word in segment one, plain against forced | at most 60% | 41.3% | tt | ratio | CI |
 | energy_ratio_stretch | at most 45% | 41.3% | tt | ratio | CI |
 | sleep_current, both rails, data retained, controller on transistors from vddc's floor | at most 2 uA | 1.39 uA | ff_hot | sleep | CI |
-| wake_cycles, sleep_retention | at most 5, 0 | 3, 0 of 48 | tt, sf_cold, fs_hot, ff_hot | sleep | CI |
-| wake_cycles, sleep_retention (pending) | at most 5, 0 | no correct vector for the release search; 18 of 48 bits wrong as counted before the wake measurement was mended | ss_cold | sleep | sim |
+| wake_cycles, sleep_retention | at most 5, 0 | 3, 0 of 48 at every corner | all five | sleep | sim |
 | match_hold (own row): sensed output valid after its edge, less 0.2 ns | at least 0 ns | 0.19 ns (0.30 at tt, 0.52 at ss_cold) | ff_hot | func | CI |
 | logic_failures, logic_checks, logic_reset_unknowns | 0, at least 1000, 0 | met (0 failures, 0 unknowns) | none (Icarus) | logic | CI |
 
@@ -62,11 +61,12 @@ The controller is outside the power row. On transistors at tt, with each registe
 clock-gated, it draws 2.54 pJ a search (`ctrl_energy`, 24 back-to-back random searches, synthesised
 netlist without wires or clock tree), against 1.40 pJ for the array (0.140 mW at 100 MHz), so the
 whole filter takes about 3.9 pJ a search. The plan's budget for the controller is 1.0 pJ, and that
-figure is still open. At ss_cold the macro wakes on the release edge but drops that edge's search:
-the reset release of the core's 105 flip-flops comes from one small gate of the always-on half,
-synthesised without the core's load, and is still rising at the edge (see the design notes), so
-wake_cycles and sleep_retention stand on the pending list. Every row not met, and every part not
-built, stands in `signoff/pending` with its reason.
+figure is still open; it was measured before the core took its reset through a kit buffer (below),
+which does not switch during searches. The core's 105 flip-flops take their reset through a kit
+`sg13g2_buf_8` at the core's input: from the one small gate of the always-on half alone, the release
+was still rising at the first edge of a wake at ss_cold and that edge's search was lost (see the
+design notes). Every row not met, and every part not built, stands in `signoff/pending` with its
+reason.
 
 ## Use
 
