@@ -156,3 +156,12 @@ those minutes one more sleep run outside CI shared the machine. The macro config
 the sleep bench: its five runs start last, after func, timing, margin, noise, power and ratio, and
 each takes 23 to 28 CPU-minutes at trtol 1 on a loaded machine. The run stays over the 90-minute
 aim of the plan; every bench and row is kept.
+
+With the core's reset buffer
+----------------------------
+
+The sleep bench at the five corners, each a ``signoff sim`` run of this state, all five started
+together on the otherwise idle eight cores: ss_cold 1626 s, tt 1651 s, ff_hot 1545 s, sf_cold
+1789 s, fs_hot 1463 s of wall time, each on a core of its own. The always-on half's leakage bench
+(``blk_aon``, the synthesised ``cam_ctrl_aon`` for 100 ns at ff_hot) took 28 s, and adds that to
+the block configuration.
