@@ -12,8 +12,9 @@ vbench vdd_bench 0 {vdd}
 
 * Reset for half a cycle, then three clock edges, which release the reset synchroniser, then the
 * clock stops low. sleep is high throughout and pgood low, so the half leaves reset asleep with on
-* low and iso high, as between beacons. The core's outputs sit at 0 V, where its collapsed rail
-* leaves them.
+* low and iso high, as between beacons. pgood and the core's outputs are low, each driven by a kit
+* buffer on the bench rail as the header's detector and the collapsed core (its rail about 8 mV at
+* ff_hot) would hold them.
 vs_clk s_clk 0 pwl(0 0 {tclk} 0 {tclk+100p} {vdd} {1.5*tclk} {vdd} {1.5*tclk+100p} 0
 + {2*tclk} 0 {2*tclk+100p} {vdd} {2.5*tclk} {vdd} {2.5*tclk+100p} 0
 + {3*tclk} 0 {3*tclk+100p} {vdd} {3.5*tclk} {vdd} {3.5*tclk+100p} 0)
@@ -22,8 +23,9 @@ vs_sleep s_sleep 0 {vdd}
 xbuf_clk clk s_clk vdd_bench 0 sg13g2_buf_1
 xbuf_rst rst_n s_rst vdd_bench 0 sg13g2_buf_1
 xbuf_sleep sleep s_sleep vdd_bench 0 sg13g2_buf_1
-vpgood pgood 0 0
-vcore core 0 0
+vs_low s_low 0 0
+xbuf_pgood pgood s_low vdd_bench 0 sg13g2_buf_1
+xbuf_core core s_low vdd_bench 0 sg13g2_buf_1
 
 * core_busy, core_match_valid and core_match[15:0] at 0 V
 xdut clk rst_n sleep pgood core core core core core core core core core core core core core core
