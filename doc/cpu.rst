@@ -165,3 +165,11 @@ together on the otherwise idle eight cores: ss_cold 1626 s, tt 1651 s, ff_hot 15
 1789 s, fs_hot 1463 s of wall time, each on a core of its own. The always-on half's leakage bench
 (``blk_aon``, the synthesised ``cam_ctrl_aon`` for 100 ns at ff_hot) took 28 s, and adds that to
 the block configuration.
+
+One ``.ci/run`` of this state on a clean clone (commit f16895b; later commits change only
+documentation and one pending reason) took 88 minutes of wall time on the eight cores, with 622 CPU-minutes of user time,
+nothing else running beside it, and ended green (both configurations SIGNOFF OPEN, every failing
+item on the pending list). The block configuration took 17 minutes (its spec group 1001 s) beside
+the macro one, whose spec group took 5244 s. The macro configuration's tail is still the sleep bench:
+ff_hot started 44 minutes into the run, the other four corners after the noise, power and ratio
+runs, 59 to 60 minutes in.

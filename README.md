@@ -37,9 +37,8 @@ Every figure below is from the schematic: transistor-level blocks with estimated
 func, timing, margin, noise, power and ratio benches the controller runs as RTL in ngspice's d_cosim
 (Verilator); in the sleep bench both controller halves run as synthesised kit cells on transistors
 with the header. No block is drawn yet, so no figure is from an extracted layout. Figures marked CI
-come from the `signoff run signoff/cam.toml` of one `.ci/run` on a clean clone of this state (its
-commit differs from this one only in comments and pending reasons); those marked sim come from
-`signoff sim signoff/cam.toml BENCH` runs of the bench named, outside CI.
+come from the `signoff run signoff/cam.toml` of one `.ci/run` on a clean clone of this state (commit
+f16895b, which differs from this one only in documentation and one pending reason).
 
 | Row | Limit | Figure | Corner | Bench | Run |
 |---|---|---|---|---|---|
@@ -53,7 +52,7 @@ commit differs from this one only in comments and pending reasons); those marked
 | energy_ratio: key missing every word in segment one, plain against forced | at most 60% | 41.3% | tt | ratio | CI |
 | energy_ratio_stretch | at most 45% | 41.3% | tt | ratio | CI |
 | sleep_current, both rails, data retained, controller on transistors from vddc's floor | at most 2 uA | 1.39 uA | ff_hot | sleep | CI |
-| wake_cycles, sleep_retention | at most 5, 0 | 3, 0 of 48 at every corner | all five | sleep | sim |
+| wake_cycles, sleep_retention | at most 5, 0 | 3, 0 of 48 at every corner | all five | sleep | CI |
 | match_hold (own row): sensed output valid after its edge, less 0.2 ns | at least 0 ns | 0.19 ns (0.30 at tt, 0.52 at ss_cold) | ff_hot | func | CI |
 | logic_failures, logic_checks, logic_reset_unknowns | 0, at least 1000, 0 | met (0 failures, 0 unknowns) | none (Icarus) | logic | CI |
 
