@@ -167,8 +167,8 @@ together on the otherwise idle eight cores: ss_cold 1626 s, tt 1651 s, ff_hot 15
 the block configuration.
 
 One ``.ci/run`` of this state on a clean clone (commit f16895b; later commits change only
-documentation and one pending reason) took 88 minutes of wall time on the eight cores, with 622 CPU-minutes of user time,
-nothing else running beside it, and ended green (both configurations SIGNOFF OPEN, every failing
+documentation and one pending reason) took 88 minutes of wall time on the eight cores, with 622
+CPU-minutes of user time, nothing else running beside it, and ended green (both configurations SIGNOFF OPEN, every failing
 item on the pending list). The block configuration took 17 minutes (its spec group 1001 s) beside
 the macro one, whose spec group took 5244 s. The macro configuration's tail is still the sleep bench:
 ff_hot started 44 minutes into the run, the other four corners after the noise, power and ratio
