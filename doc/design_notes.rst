@@ -227,23 +227,26 @@ First search lost at ss_cold with 30 pF on vddc
 
 First search lost at ss_cold: the core's reset
    With 15 pF, pgood rises 7.0 ns after sleep falls in the whole macro at ss_cold and the macro
-   woke on the release edge (asleep fell 0.95 ns after it), but the search of that edge still
-   gave no vector, while the two behind it came out on time. A run with the core's nets saved
-   (outside CI) showed the cause: ``core_rst_n``, the reset of the core's 105 flip-flops, came from
-   one ``sg13g2_and2_1`` in the always-on half, which is synthesised on its own without the core's
-   load (about 0.54 pF of reset pins by the kit's typical Liberty, 5.1 fF a pin, over the 0.3 pF
-   that it gives as the cell's largest load), and at ss_cold it rose over about
-   4 ns (0.23 V at 88 ns, 0.80 V at the release edge at 90 ns). ``accept``, which synthesis derives
-   from the same net (``nor2b`` of sleep and ``core_rst_n``), rose 0.4 ns before the edge, so the
-   always-on half woke while the core's en1 flip-flop was still held in reset and dropped the
-   search. Fix: the core takes its reset through a kit ``sg13g2_buf_8`` at its input
-   (``cam_reset_buffer``), so the always-on gate drives one buffer input and the buffer drives the
-   reset pins. The sleep bench then gives 3 wake cycles and 0 of 48 wrong bits at all five
-   corners, ss_cold included (``signoff sim`` runs of this state, and the CI run of commit
-   f16895b). The measurement had counted the later vectors
-   against the searches before them and reported 4 wake cycles from a wrong vector; it now takes
-   only a correct vector as a wake. Place and route will rebuild this buffer as part of its reset
-   tree, and must keep the same release ahead of the first edge.
+   woke on the release edge (asleep fell 0.95 ns after it), but the search of that edge still gave
+   no vector, while the two behind it came out on time. A run with the core's nets saved (outside
+   CI) showed the cause: ``core_rst_n``, the reset of the core's 105 flip-flops, came from one
+   ``sg13g2_and2_1`` in the always-on half, which is synthesised on its own without the core's load
+   (about 0.54 pF of reset pins by the kit's typical Liberty, 5.1 fF a pin, over the 0.3 pF that it
+   gives as the cell's largest load), and at ss_cold it rose over about 4 ns (0.23 V at 88 ns, 0.80
+   V at the release edge at 90 ns). ``accept``, which synthesis derives from the same net
+   (``nor2b`` of sleep and ``core_rst_n``), rose 0.4 ns before the edge, so the always-on half woke
+   while the core's en1 flip-flop was still held in reset and dropped the search. Fix: the core
+   takes its reset through a kit ``sg13g2_buf_8`` at its input (``cam_reset_buffer``), so the
+   always-on gate drives one buffer input and the buffer drives the reset pins. The sleep bench
+   then gives 3 wake cycles and 0 of 48 wrong bits at all five corners, ss_cold included (``signoff
+   sim`` runs of this state, and the CI run of commit f16895b). In one more ss_cold run of the
+   bench with the reset nets saved (outside CI), ``core_rst_n`` rises from 10% to 90% of vdd in
+   0.15 ns (87.47 to 87.61 ns) and the buffer's output crosses 50% at 87.82 ns and 90% at 88.13 ns,
+   2.1 ns before the first edge (90.24 ns); ``accept`` crosses 50% at 87.76 ns, and en1 rises at
+   90.75 ns with the search. The measurement had counted the later vectors against the searches
+   before them and reported 4 wake cycles from a wrong vector; it now takes only a correct vector
+   as a wake. Place and route will rebuild this buffer as part of its reset tree, and must keep the
+   same release ahead of the first edge.
 
 Operating point at ss_cold
    With vddc floating in sleep, the operating point at ss_cold failed every stepping method and
