@@ -173,3 +173,9 @@ item on the pending list). The block configuration took 17 minutes (its spec gro
 the macro one, whose spec group took 5244 s. The macro configuration's tail is still the sleep bench:
 ff_hot started 44 minutes into the run, the other four corners after the noise, power and ratio
 runs, 59 to 60 minutes in.
+
+A second ``.ci/run`` on a clean clone of commit e0aac66 (documentation changes only since f16895b)
+took 77 minutes of wall time and 555 CPU-minutes of user time, green again (block spec group 957 s,
+macro spec group 4609 s). For its first 8 minutes one ``signoff sim`` sleep run at ss_cold shared
+the machine. The figures moved by no printed row; the 11 minutes against the run before it are
+variation between runs of the same benches on this machine, which has not been looked into.
