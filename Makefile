@@ -1,15 +1,17 @@
 # cam16x15 build, tests and sign-off
 
 PYTHON ?= python3
+# the one with the klayout module
+PYTHON_EXE ?= python3
 SIGNOFF ?= signoff
 CORNER ?= tt
 
 RTL = rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv rtl/cam_ctrl_aon.sv rtl/cam_ctrl_core.sv
 GENERATED = cells/cam_array.spice benches/macro_harness.inc benches/margin_column.inc
 
-.PHONY: all rtl generated check-generated lint test func logic signoff clean synth noise-phases crossings
+.PHONY: all rtl generated check-generated lint test func logic signoff clean synth noise-phases crossings layout
 
-all: rtl generated synth
+all: rtl generated synth layout
 
 # controller for ngspice's d_cosim, through Verilator
 # vlnggen takes the base name of its first .v source for the library and wants no header files in
@@ -21,6 +23,12 @@ build/rtl/cam_ctrl_cosim.so: $(RTL)
 	for file in $(RTL); do cp $$file build/rtl/src/$$(basename $$file .sv).v; done
 	cd build/rtl && ngspice vlnggen -- --top-module cam_ctrl_cosim $(patsubst rtl/%.sv,src/%.v,$(RTL))
 	test -f $@
+
+# the drawn segment and receiver
+layout: build/layout/cam_segment.gds build/layout/sl_receiver.gds
+
+build/layout/cam_segment.gds build/layout/sl_receiver.gds &: layout/cam_layout.py
+	$(PYTHON_EXE) layout/cam_layout.py build/layout
 
 # netlists and cases written by the generators
 generated:
@@ -53,6 +61,7 @@ func: all
 signoff: all
 	$(SIGNOFF) run signoff/cam.toml
 	$(SIGNOFF) run signoff/blocks.toml
+	$(SIGNOFF) run signoff/layout.toml
 
 clean:
 	rm -rf build

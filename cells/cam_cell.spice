@@ -16,10 +16,10 @@ xpg1 blb wl db vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u
 
 * compare
 * data gate on the match line, so a matching stack only reaches a node that precharged with ml
-* narrow stacks keep the local-line load and ml small, and a one-bit miss still reaches
-* the trip point less 100 mV by about 6.4 ns at ss_cold
-xcd0 ml db cm0 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
-xck0 cm0 lsl vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
-xcd1 ml d cm1 vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
-xck1 cm1 lslb vss vss sg13_lv_nmos w=0.2u l=0.13u ng=1 ad=0.068p as=0.068p pd=1.08u ps=1.08u
+* 0.3u stacks take the drawn segment's match line (12 fF of wiring) to the trip point less 100 mV
+* 6.8 ns after the edge at ss_cold; 0.2u gave 7.0 ns
+xcd0 ml db cm0 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xck0 cm0 lsl vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xcd1 ml d cm1 vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+xck1 cm1 lslb vss vss sg13_lv_nmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 .ends cam_cell

@@ -10,28 +10,4 @@ xc4 bl4 blb4 wl lsl4 lslb4 ml vdd vss cam_cell
 
 xsa ml pre en out vdd vss mlsa
 
-* wire estimates at 0.2 fF/um, removed once the segment is drawn
-* match line, 15 um
-cwml ml vss 3f
-* this word's share of each column line, 3.5 um
-cwbl0 bl0 vss 0.7f
-cwbl1 bl1 vss 0.7f
-cwbl2 bl2 vss 0.7f
-cwbl3 bl3 vss 0.7f
-cwbl4 bl4 vss 0.7f
-cwblb0 blb0 vss 0.7f
-cwblb1 blb1 vss 0.7f
-cwblb2 blb2 vss 0.7f
-cwblb3 blb3 vss 0.7f
-cwblb4 blb4 vss 0.7f
-cwlsl0 lsl0 vss 0.7f
-cwlsl1 lsl1 vss 0.7f
-cwlsl2 lsl2 vss 0.7f
-cwlsl3 lsl3 vss 0.7f
-cwlsl4 lsl4 vss 0.7f
-cwlslb0 lslb0 vss 0.7f
-cwlslb1 lslb1 vss 0.7f
-cwlslb2 lslb2 vss 0.7f
-cwlslb3 lslb3 vss 0.7f
-cwlslb4 lslb4 vss 0.7f
 .ends cam_segment

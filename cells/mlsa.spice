@@ -23,7 +23,8 @@ xkeep ml mlb vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.9
 
 * sense inverter
 * wide pmos lifts the trip point toward vdd less the pmos threshold, so out turns while ml is still well up
-xps mlb ml vdd vdd sg13_lv_pmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* 2u drives the drawn mlb (5 fF of wiring); at 1u the output fell only with ml near 160 mV
+xps mlb ml vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xns mlb ml vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * output, out = nor(mlb, pre, enb)

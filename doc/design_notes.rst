@@ -177,6 +177,59 @@ Receiver too slow at ss_cold
    A 0.25 um local-line pull-down and a 0.15 um gate pull-up left a line above 10% of vdd 1 ns
    into precharge and failed one mismatch sample. 0.5 um and 0.3 um fixed both.
 
+Drawn segment and receiver
+--------------------------
+
+``layout/cam_layout.py`` draws each block as one cell row: a substrate tie under the vss rail,
+the nmos strips with their gates contacted above them, a channel of metal-2 tracks, a band of via
+stacks, the pmos strips with their gates contacted below them, and an nwell tie under the vdd
+rail. Every terminal runs straight to its net's track, nmos terminals on metal-1 and pmos terminals
+on metal-3, so no two straps of one layer cross; inverter pairs share one poly line across the
+channel. The cell is 6.42 by 8.54 um (54.8 um2, 3.7 times the plan's 15 um2), and the segment of
+five cells and the sense amplifier is 43.36 by 8.54 um. The receiver is 27.0 by 11.46 um. The
+array of 48 segments would then take 130 by 137 um; with 15 receivers, the drivers, the decoupling
+(about 5,400 um2) and the controller (about 7,900 um2), the macro projects to about 37,000 um2,
+twice the 17,000 um2 of the flip-flop filter that it replaces. A cell in the plan's area needs a
+hand-drawn bit with shared diffusion and a second nmos row, which is later work. Figures in these
+notes are from ``signoff sim signoff/layout.toml`` at ss_cold on the extracted netlists unless
+they say otherwise.
+
+Match line loaded by its neighbours
+   In the first drawing the match line took 20.4 fF of wiring against the 3 fF estimate: tracks
+   0.22 um apart couple about five times as much as a track has to the substrate (2.16 fF against
+   0.42 fF for two 10 um metal-2 lines in Magic's extraction), and its neighbours were the word
+   line and mlb. The one-bit miss then sat 140 mV above the trip point at the sensing instant. The
+   two compare stacks of a cell now share one match-line contact, the match line's only neighbours
+   are bit-line pads, and the sense inverter and output stage are drawn as inverters on shared poly
+   lines. The match line carries 12.3 fF of wiring.
+
+Sense inverter slowed by mlb's wiring
+   With about 5 fF of wiring on mlb, the output fell only when the match line was down to about
+   160 mV, and the miss margin was 121 mV with a miss time of 7.08 ns (7.0 ns budget). The sense
+   pmos is now 2 um (four 0.5 um fingers) and the compare stacks 0.3 um: trip point 211 mV, miss
+   margin 200 mV, miss 6.79 ns after the edge, settled at 7.41 ns (7.8 ns budget). A missing word
+   costs 55 fJ a cycle at ss_cold (28 fJ on the schematic with the estimates).
+
+Local lines coupled to each other
+   Column lines on metal-3, 0.42 um apart, coupled lsl and lslb by 1.9 fF a word. The column lines
+   are now on metal-4, each above its own compare gate, 1.68 um apart: 1.6 fF a word on each local
+   line, all of it in the drawn share of the column.
+
+Receiver lines still high 1 ns into precharge
+   The tail switch sat 10 um from the input pair, so the tail carried 9.3 fF, and in precharge its
+   charge, with the latch nodes', had to leave through the 0.2 um resets: the local lines were
+   still at 0.9 V 1 ns after the rising edge. The tail switch now sits beside the pair, the latch
+   nodes and the tail have empty tracks beside them, and the resets (0.4 um), the line-driver gate
+   pull-ups (0.5 um) and the line pull-downs (1 um) are wider. The lines are below 6 mV 1 ns into
+   precharge, and every decision is right at tt, ss_cold and ff_hot.
+
+Receiver resolve time on the drawing
+   Drawn, the receiver drives its line to 90% of vdd 1.24 ns after the falling clock at ss_cold in
+   the 0.35 V cases (1.0 to 1.05 ns in the others), against the plan's 1.0 ns, which the block
+   configuration holds on the schematic. A wider tail switch (1.8 um) gave 1.24 ns too, so the
+   latch nodes' 5 to 6 fF of wiring sets it. The macro's rows on the drawn blocks carry this
+   delay.
+
 Controller switch
 -----------------
 
