@@ -9,7 +9,7 @@ CORNER ?= tt
 RTL = rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv rtl/cam_ctrl_aon.sv rtl/cam_ctrl_core.sv
 GENERATED = cells/cam_array.spice benches/macro_harness.inc benches/margin_column.inc
 
-.PHONY: all rtl generated check-generated lint test func logic signoff clean synth noise-phases crossings layout
+.PHONY: all rtl generated check-generated lint test func logic signoff clean synth noise-phases crossings layout layout-plots
 
 all: rtl generated synth layout
 
@@ -29,6 +29,10 @@ layout: build/layout/cam_segment.gds build/layout/sl_receiver.gds
 
 build/layout/cam_segment.gds build/layout/sl_receiver.gds &: layout/cam_layout.py
 	$(PYTHON_EXE) layout/cam_layout.py build/layout
+
+# the pictures of the drawn blocks in doc/, kept in the repository
+layout-plots: layout
+	$(PYTHON_EXE) layout/plot_layout.py build/layout doc
 
 # netlists and cases written by the generators
 generated:

@@ -179,3 +179,33 @@ took 77 minutes of wall time and 555 CPU-minutes of user time, green again (bloc
 macro spec group 4609 s). For its first 8 minutes one ``signoff sim`` sleep run at ss_cold shared
 the machine. The figures moved by no printed row; the 11 minutes against the run before it are
 variation between runs of the same benches on this machine, which has not been looked into.
+
+With the drawn segment and receiver
+-----------------------------------
+
+Every macro bench now simulates the segment and the receiver as extracted from their drawings
+(capacitance only: about 105 fF of wiring in a segment's 286 capacitors and 58 fF in a receiver's
+100). The wall time of ``signoff sim signoff/cam.toml BENCH --corner CORNER`` runs of this state,
+each single-threaded, while eight to ten runs shared the eight cores:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Wall time
+   * - timing (100 MHz, 150 MHz)
+     - ss_cold
+     - 891 s, 760 s
+   * - ratio
+     - tt
+     - 1311 s
+   * - margin, a sample
+     - ss_cold
+     - 75 to 109 s (65 s before)
+
+The extracted netlists cost the large benches little, because the transistors dominate their
+matrices; the margin column, which holds only segments and one receiver a bit, runs about 40%
+longer. The layout configuration (``signoff run signoff/layout.toml``: DRC, LVS and extraction of
+both blocks, the segment bench at ss_cold, the receiver bench at three corners and the planted
+layout fault) took 77 s of wall time and 127 CPU-seconds on the otherwise busy machine.
