@@ -184,8 +184,8 @@ With the drawn segment and receiver
 -----------------------------------
 
 Every macro bench now simulates the segment and the receiver as extracted from their drawings
-(capacitance only: about 105 fF of wiring in a segment's 286 capacitors and 58 fF in a receiver's
-100). The wall time of ``signoff sim signoff/cam.toml BENCH --corner CORNER`` runs of this state,
+(capacitance only: about 105 fF of wiring in a segment's 330 capacitors and 58 fF in a receiver's
+106). The wall time of ``signoff sim signoff/cam.toml BENCH --corner CORNER`` runs of this state,
 each single-threaded, while eight to ten runs shared the eight cores:
 
 .. list-table::
