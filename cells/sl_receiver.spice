@@ -65,7 +65,7 @@ xnib kb outb vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.0
 xpda lsl ya vdd vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 xpdb lslb yb vdd vdd sg13_lv_pmos w=1.5u l=0.2u ng=1 ad=0.51p as=0.51p pd=3.68u ps=3.68u
 * 0.7u pulls the drawn line below 10% of vdd within 1 ns of the rising edge and holds the losing
-* line; its gate, high in sleep, leaks at ff_hot, and 1u took the receiver over its leakage budget
+* line; 1u took the receiver to 4.55 nA in sleep at ff_hot, over its 4.4 nA budget
 xnda lsl ya vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
 xndb lslb yb vss vss sg13_lv_nmos w=0.7u l=0.13u ng=1 ad=0.238p as=0.238p pd=2.08u ps=2.08u
 .ends sl_receiver

@@ -220,15 +220,18 @@ Receiver lines still high 1 ns into precharge
    charge, with the latch nodes', had to leave through the 0.2 um resets: the local lines were
    still at 0.9 V 1 ns after the rising edge. The tail switch now sits beside the pair, the latch
    nodes and the tail have empty tracks beside them, and the resets (0.4 um), the line-driver gate
-   pull-ups (0.5 um) and the line pull-downs (1 um) are wider. The lines are below 6 mV 1 ns into
-   precharge, and every decision is right at tt, ss_cold and ff_hot.
+   pull-ups (0.5 um) and the line pull-downs (0.7 um) are wider. The lines are below 71 mV 1 ns
+   into precharge at ss_cold, and every decision is right at tt, ss_cold and ff_hot (the layout
+   configuration's receiver bench). Line pull-downs of 1 um cleared the lines to 6 mV, but on the
+   schematic at ff_hot the receiver then drew 4.55 nA in sleep against its 4.4 nA budget; 0.7 um
+   gives 4.34 nA.
 
 Receiver resolve time on the drawing
-   Drawn, the receiver drives its line to 90% of vdd 1.24 ns after the falling clock at ss_cold in
-   the 0.35 V cases (1.0 to 1.05 ns in the others), against the plan's 1.0 ns, which the block
-   configuration holds on the schematic. A wider tail switch (1.8 um) gave 1.24 ns too, so the
-   latch nodes' 5 to 6 fF of wiring sets it. The macro's rows on the drawn blocks carry this
-   delay.
+   Drawn, the receiver drives its line to 90% of vdd 1.22 ns after the falling clock at ss_cold in
+   the 0.35 V cases (0.58 ns at tt, 0.80 ns at ff_hot), against the plan's 1.0 ns, which the block
+   configuration holds on the schematic (0.49 ns at tt). A wider tail switch (1.8 um) gave the same
+   time, so the latch nodes' 5 to 6 fF of wiring sets it. The macro's rows on the drawn blocks
+   carry this delay; it is one reason why the 150 MHz stretch row is no longer met.
 
 Controller switch
 -----------------
