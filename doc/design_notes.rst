@@ -187,9 +187,10 @@ rail. Every terminal runs straight to its net's track, nmos terminals on metal-1
 on metal-3, so no two straps of one layer cross; inverter pairs share one poly line across the
 channel. The cell is 6.42 by 8.54 um (54.8 um2, 3.7 times the plan's 15 um2), and the segment of
 five cells and the sense amplifier is 43.36 by 8.54 um. The receiver is 27.0 by 11.46 um. The
-array of 48 segments would then take 130 by 137 um; with 15 receivers, the drivers, the decoupling
-(about 5,400 um2) and the controller (about 7,900 um2), the macro projects to about 37,000 um2,
-twice the 17,000 um2 of the flip-flop filter that it replaces. A cell in the plan's area needs a
+array of 48 segments would then take 130 by 137 um (17,800 um2); with 15 receivers (4,700 um2),
+the decoupling (5,400 um2) and the controller (about 7,900 um2 of kit cells), and without the 30
+drivers, which are not drawn, the macro projects to about 35,800 um2, twice the 17,000 um2 of the
+flip-flop filter that it replaces. A cell in the plan's area needs a
 hand-drawn bit with shared diffusion and a second nmos row, which is later work. Figures in these
 notes are from ``signoff sim signoff/layout.toml`` at ss_cold on the extracted netlists unless
 they say otherwise.
