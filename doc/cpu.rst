@@ -209,3 +209,13 @@ matrices; the margin column, which holds only segments and one receiver a bit, r
 longer. The layout configuration (``signoff run signoff/layout.toml``: DRC, LVS and extraction of
 both blocks, the segment bench at ss_cold, the receiver bench at three corners and the planted
 layout fault) took 77 s of wall time and 127 CPU-seconds on the otherwise busy machine.
+
+One ``.ci/run`` of this state on a clean clone (commit 4f8e0d6; later commits change only
+documentation) took 92 minutes of wall time (91 min 38 s) on the eight cores, with 643
+CPU-minutes of user time, nothing else running beside it, and ended green: the macro and block
+configurations SIGNOFF OPEN with every failing item on the pending list, the layout configuration
+SIGNOFF PASS. The macro configuration's spec group took 5448 s, against 5244 s and 4609 s in the two
+runs before the blocks were drawn, so this run is over the 90-minute limit by about 2 minutes. Its
+tail is still the sleep bench: ff_hot started 46 minutes into the run, the other four corners 60 to
+63 minutes in, after noise, power and ratio, and each took about 25 minutes. The layout
+configuration's spec group took 208 s and the block configuration's 1033 s beside it.

@@ -191,9 +191,10 @@ array of 48 segments would then take 130 by 137 um (17,800 um2); with 15 receive
 the decoupling (5,400 um2) and the controller (about 7,900 um2 of kit cells), and without the 30
 drivers, which are not drawn, the macro projects to about 35,800 um2, twice the 17,000 um2 of the
 flip-flop filter that it replaces. A cell in the plan's area needs a
-hand-drawn bit with shared diffusion and a second nmos row, which is later work. Figures in these
-notes are from ``signoff sim signoff/layout.toml`` at ss_cold on the extracted netlists unless
-they say otherwise.
+hand-drawn bit with shared diffusion and a second nmos row, which is later work. The figures in
+these notes come from the block benches (``blk_segment``, ``blk_receiver``) run at ss_cold on the
+extracted netlists with ``signoff sim`` while the layout configuration listed them, unless they say
+otherwise; the configuration now runs the drawn-block benches ``lay_segment`` and ``lay_receiver``.
 
 Match line loaded by its neighbours
    In the first drawing the match line took 20.4 fF of wiring against the 3 fF estimate: tracks

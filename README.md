@@ -33,39 +33,80 @@ held low. Sleep must fall at least t_wake (10 ns) before the first clock edge of
 
 ## Results
 
-Every figure below is from the schematic: transistor-level blocks with estimated wire loads. In the
-func, timing, margin, noise, power and ratio benches the controller runs as RTL in ngspice's d_cosim
-(Verilator); in the sleep bench both controller halves run as synthesised kit cells on transistors
-with the header. No block is drawn yet, so no figure is from an extracted layout. Figures marked CI
-come from the `signoff run signoff/cam.toml` of one `.ci/run` on a clean clone of this state (commit
-f16895b, which differs from this one only in documentation and one pending reason).
+Every macro figure below comes from runs in which the segment and the receiver are simulated as
+extracted from their drawings (capacitance only) and the other blocks as schematics with estimated
+wire loads; signoff's tables call these rows "schematic", because those other blocks have no
+layout. In the func, timing, margin, noise, power and ratio benches the controller runs as RTL in
+ngspice's d_cosim (Verilator); in the sleep bench both controller halves run as synthesised kit
+cells on transistors with the header. Figures marked CI come from the `signoff run
+signoff/cam.toml` of one `.ci/run` on a clean clone of commit 4f8e0d6 (later commits change only
+documentation); the figures in parentheses are the schematic ones of the CI run of commit f16895b,
+before the blocks were drawn.
 
 | Row | Limit | Figure | Corner | Bench | Run |
 |---|---|---|---|---|---|
 | func_typical, func_corners: wrong match bits after writing and searching | 0 | 0 of 256 at every corner | all five | func | CI |
-| settle_margin: sensed output settled before its capturing edge, 100 MHz | at least 1.5 ns | 3.59 ns | ss_cold | timing | CI |
-| settle_margin_150mhz (stretch) | at least 1.5 ns | 1.92 ns | ss_cold | timing | CI |
-| sense_margin: match line from the trip point at the sensing instant, 20 samples | at least 100 mV | 221 mV | ss_cold | margin | CI |
-| sense_margin, 20 samples | at least 100 mV | 364 mV | tt | margin | CI |
+| settle_margin: sensed output settled before its capturing edge, 100 MHz | at least 1.5 ns | 2.46 ns (3.59) | ss_cold | timing | CI |
+| settle_margin_150mhz (stretch) | at least 1.5 ns | 0.76 ns, missed (1.92) | ss_cold | timing | CI |
+| sense_margin: match line from the trip point at the sensing instant, 20 samples | at least 100 mV | 215 mV (221) | ss_cold | margin | CI |
+| sense_margin, 20 samples | at least 100 mV | 367 mV (364) | tt | margin | CI |
 | noise_wrong_bits: 24 searches with 100 mV of supply noise | 0 | 0 of 384 at every corner | all five | noise | CI |
-| search_power: random keys against random data | at most 0.4 mW | 0.140 mW | tt | power | CI |
-| energy_ratio: key missing every word in segment one, plain against forced | at most 60% | 41.3% | tt | ratio | CI |
-| energy_ratio_stretch | at most 45% | 41.3% | tt | ratio | CI |
-| sleep_current, both rails, data retained, controller on transistors from vddc's floor | at most 2 uA | 1.39 uA | ff_hot | sleep | CI |
+| search_power: random keys against random data | at most 0.4 mW | 0.328 mW (0.140) | tt | power | CI |
+| energy_ratio: key missing every word in segment one, plain against forced | at most 60% | 44.5% (41.3%) | tt | ratio | CI |
+| energy_ratio_stretch | at most 45% | 44.5% (41.3%) | tt | ratio | CI |
+| sleep_current, both rails, data retained, controller on transistors from vddc's floor | at most 2 uA | 1.42 uA (1.39) | ff_hot | sleep | CI |
 | wake_cycles, sleep_retention | at most 5, 0 | 3, 0 of 48 at every corner | all five | sleep | CI |
-| match_hold (own row): sensed output valid after its edge, less 0.2 ns | at least 0 ns | 0.19 ns (0.30 at tt, 0.52 at ss_cold) | ff_hot | func | CI |
-| logic_failures, logic_checks, logic_reset_unknowns | 0, at least 1000, 0 | met (0 failures, 0 unknowns) | none (Icarus) | logic | CI |
+| match_hold (own row): sensed output valid after its edge, less 0.2 ns | at least 0 ns | 0.44 ns (0.64 at tt, 0.96 at ss_cold) | ff_hot | func | CI |
+| logic_failures, logic_checks, logic_reset_unknowns | 0, at least 1000, 0 | met (0 failures of 59072 checks, 0 unknowns) | none (Icarus) | logic | CI |
+
+Every locked row that was met on the schematic is met with the drawn blocks except the 150 MHz
+stretch row, which gates nothing: the drawn match line carries 12 fF of wiring against the 3 fF
+estimate, the receiver's latch nodes 5 to 6 fF that the schematic did not estimate, and the settling
+at ss_cold moved 1.1 ns later. The search power grew by the same wiring and by the wider sense and
+receiver devices that it needed (design notes, "Drawn segment and receiver"). In the layout
+configuration's CI run (`signoff/layout.toml`, SIGNOFF PASS), both drawn blocks are DRC and LVS
+clean, the drawn segment settles 7.41 ns after the edge at ss_cold (own row, at most 7.8 ns), the
+drawn receiver decides every case right at tt, ss_cold and ff_hot (own row), and the planted compare
+gate on the wrong local line fails LVS. The block configuration judges the schematics, whose segment
+no longer carries its wire estimates.
 
 The controller is outside the power row. On transistors at tt, with each register group
 clock-gated, it draws 2.54 pJ a search (`ctrl_energy`, 24 back-to-back random searches, synthesised
-netlist without wires or clock tree), against 1.40 pJ for the array (0.140 mW at 100 MHz), so the
-whole filter takes about 3.9 pJ a search. The plan's budget for the controller is 1.0 pJ, and that
+netlist without wires or clock tree), against 3.28 pJ for the array with its drawn blocks
+(0.328 mW at 100 MHz), so the whole filter takes about 5.8 pJ a search. The plan's budget for the controller is 1.0 pJ, and that
 figure is still open; it was measured before the core took its reset through a kit buffer (below),
 which does not switch during searches. The core's 105 flip-flops take their reset through a kit
 `sg13g2_buf_8` at the core's input: from the one small gate of the always-on half alone, the release
 was still rising at the first edge of a wake at ss_cold and that edge's search was lost (see the
 design notes). Every row not met, and every part not built, stands in `signoff/pending` with its
 reason.
+
+## Layout
+
+`layout/cam_layout.py` (klayout.db) draws one word's segment, five cells and the sense amplifier,
+and one receiver on the kit's layers, and `signoff/layout.toml` judges both drawings alone: the
+kit's KLayout DRC deck, LVS by Magic and netgen, capacitance extraction, the segment's settling
+(`lay_segment`) and the receiver's decisions (`lay_receiver`) on the extracted netlists, and a
+planted slip (a compare gate on the wrong local line) that LVS must refuse. Each block is one cell
+row, nmos below and pmos above a channel of metal-2 tracks; the column lines run on metal-4 over
+their gates.
+
+| Drawn block | Size | Wiring (extracted) |
+|---|---|---|
+| cam_segment (5 cells and the mlsa) | 43.36 x 8.54 um | 105 fF |
+| cell pitch | 6.42 x 8.54 um (54.8 um2) | |
+| sl_receiver | 27.0 x 11.46 um | 58 fF |
+
+The drawn cell is 3.7 times the plan's 15 um2. The 48 segments would take 130 by 137 um, and with
+the receivers, the decoupling and the controller, and without the undrawn drivers, the macro
+projects to about 35,800 um2, twice the flip-flop filter that it replaces; a compact cell is later
+work. `make layout` writes the GDS files under `build/layout/` (they are not kept in the
+repository), and `make layout-plots` redraws `doc/cam_segment.png` and `doc/sl_receiver.png` from
+them.
+
+![drawn segment](doc/cam_segment.png)
+
+![drawn receiver](doc/sl_receiver.png)
 
 ## Use
 
@@ -92,10 +133,11 @@ Run the project's tests:
 | Folder | Holds |
 |---|---|
 | cells/ | one SPICE subcircuit a block; `cam_array.spice` is generated |
+| layout/ | the klayout.db script that draws the segment and the receiver, and the one that pictures them |
 | rtl/ | the controller's two halves, their top and its d_cosim wrapper |
 | flow/ | the controller's synthesis in the stock OpenROAD flow (`make synth`) |
 | benches/ | the macro benches, the block benches, the generated harness; `sweeps/` holds the runs kept outside CI (`make noise-phases`, `make crossings`) |
 | tools/ | netlist, case and stimulus generators, the gate-level netlist converter, waveform measurements |
 | tests/ | `cases/` (generated inputs and expected results), the measurement tests |
-| signoff/ | `cam.toml` (the specification's rows), the lock copy, `blocks.toml` (block budgets), `pending` |
-| doc/ | design review, design notes, bench costs |
+| signoff/ | `cam.toml` (the specification's rows), the lock copy, `blocks.toml` (block budgets), `layout.toml` (the drawn blocks), `pending` |
+| doc/ | design review, design notes, bench costs, pictures of the drawn blocks |
