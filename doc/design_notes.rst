@@ -214,8 +214,11 @@ Sense inverter slowed by mlb's wiring
 
 Local lines coupled to each other
    Column lines on metal-3, 0.42 um apart, coupled lsl and lslb by 1.9 fF a word. The column lines
-   are now on metal-4, each above its own compare gate, 1.68 um apart: 1.6 fF a word on each local
-   line, all of it in the drawn share of the column.
+   are now on metal-4, each above its own compare gate, 1.68 um apart: 1.6 fF a word on lsl and
+   2.2 fF on lslb, all of it in the drawn share of the column. lslb's pad sits on the channel's top
+   row, apart from lsl's, so that a compare gate drawn on the wrong local line still draws and fails
+   LVS instead of the script's own check that no two tracks of a row overlap; its longer strap is
+   the 0.6 fF a word by which lslb is heavier. With both pads on one row the lines would be equal.
 
 Receiver lines still high 1 ns into precharge
    The tail switch sat 10 um from the input pair, so the tail carried 9.3 fF, and in precharge its
