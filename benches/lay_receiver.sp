@@ -36,7 +36,7 @@ vgsl gsl_src 0 pwl(0 {swing} 10.45n {swing} 10.55n 0 20.45n 0 20.55n {vddl} 30.4
 + 60.45n 0 60.55n {swing} 70.45n {swing} 70.55n 0)
 vgslb gslb_src 0 pwl(0 0 10.45n 0 10.55n {swing} 20.45n {swing} 20.55n 0 30.45n 0 30.55n {vddl}
 + 40.45n {vddl} 40.55n 0 50.45n 0 50.55n {swing} 60.45n {swing} 60.55n 0)
-* about 2 kohm each, near the driver's output resistance
+* a kit rppd resistor of eight squares in each line as the source's resistance
 xrgsl gsl_src gsl 0 rppd w=0.5u l=4u
 xrgslb gslb_src gslb 0 rppd w=0.5u l=4u
 
