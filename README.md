@@ -40,7 +40,7 @@ layout. In the func, timing, margin, noise, power and ratio benches the controll
 ngspice's d_cosim (Verilator); in the sleep bench both controller halves run as synthesised kit
 cells on transistors with the header. Figures marked CI come from the `signoff run
 signoff/cam.toml` of one `.ci/run` on a clean clone of commit 4f8e0d6 (later commits change only
-documentation); the figures in parentheses are the schematic ones of the CI run of commit f16895b,
+documentation and one comment of a bench); the figures in parentheses are the schematic ones of the CI run of commit f16895b,
 before the blocks were drawn.
 
 | Row | Limit | Figure | Corner | Bench | Run |
@@ -91,7 +91,7 @@ planted slip (a compare gate on the wrong local line) that LVS must refuse. Each
 row, nmos below and pmos above a channel of metal-2 tracks; the column lines run on metal-4 over
 their gates.
 
-| Drawn block | Size | Wiring (extracted) |
+| Drawn block | Size | Wiring (extracted, the layout configuration's CI run) |
 |---|---|---|
 | cam_segment (5 cells and the mlsa) | 43.36 x 8.54 um | 105 fF |
 | cell pitch | 6.42 x 8.54 um (54.8 um2) | |
