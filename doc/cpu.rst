@@ -211,7 +211,7 @@ both blocks, the segment bench at ss_cold, the receiver bench at three corners a
 layout fault) took 77 s of wall time and 127 CPU-seconds on the otherwise busy machine.
 
 One ``.ci/run`` of this state on a clean clone (commit 4f8e0d6; later commits change only
-documentation) took 92 minutes of wall time (91 min 38 s) on the eight cores, with 643
+documentation and one comment of a bench) took 92 minutes of wall time (91 min 38 s) on the eight cores, with 643
 CPU-minutes of user time, nothing else running beside it, and ended green: the macro and block
 configurations SIGNOFF OPEN with every failing item on the pending list, the layout configuration
 SIGNOFF PASS. The macro configuration's spec group took 5448 s, against 5244 s and 4609 s in the two
