@@ -238,6 +238,15 @@ Receiver resolve time on the drawing
    time, so the latch nodes' 5 to 6 fF of wiring sets it. The macro's rows on the drawn blocks
    carry this delay; it is one reason why the 150 MHz stretch row is no longer met.
 
+Receiver budgets missed on the drawing
+   On the extracted receiver at ss_cold (``blk_receiver`` in the layout configuration as it stood
+   then), three of the plan's receiver budgets, which the block configuration holds on the
+   schematic, are missed: 0.23 uA of supply current late in evaluation (0.1 uA), because the
+   losing side's xb charges for nanoseconds through its pair pmos, weakly on with its gate at the
+   full vddl, into its 2.8 fF of wiring; 7.7 fF of input capacitance (5 fF), of which about 1.7 fF
+   is the input's own wiring and most of the rest its coupling to the tail; and 51 fJ an evaluation.
+   None of them is fixed. The macro's rows, which hold the whole array, are met.
+
 Controller switch
 -----------------
 
