@@ -243,8 +243,8 @@ Receiver budgets missed on the drawing
    then), three of the plan's receiver budgets, which the block configuration holds on the
    schematic, are missed: 0.23 uA of supply current late in evaluation (0.1 uA), because the
    losing side's xb charges for nanoseconds through its pair pmos, weakly on with its gate at the
-   full vddl, into its 2.8 fF of wiring; 7.7 fF of input capacitance (5 fF), of which about 1.7 fF
-   is the input's own wiring and most of the rest its coupling to the tail; and 51 fJ an evaluation.
+   full vddl, into its 2.8 fF of wiring; 7.7 fF of input capacitance (5 fF), of which 1.8 fF is
+   the extracted wiring on the input and the rest was not broken down; and 51 fJ an evaluation.
    None of them is fixed. The macro's rows, which hold the whole array, are met.
 
 Controller switch
