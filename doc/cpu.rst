@@ -219,3 +219,7 @@ runs before the blocks were drawn, so this run is over the 90-minute limit by ab
 tail is still the sleep bench: ff_hot started 46 minutes into the run, the other four corners 60 to
 63 minutes in, after noise, power and ratio, and each took about 25 minutes. The layout
 configuration's spec group took 208 s and the block configuration's 1033 s beside it.
+
+A second ``.ci/run`` on a clean clone of commit 17eb486 (design notes only since 4f8e0d6, but one
+bench comment) took 90 minutes of wall time (90 min 19 s) and 634 CPU-minutes, green with the same
+verdicts and the same figures.
