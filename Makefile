@@ -9,7 +9,7 @@ CORNER ?= tt
 RTL = rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv rtl/cam_ctrl_aon.sv rtl/cam_ctrl_core.sv
 GENERATED = cells/cam_array.spice benches/macro_harness.inc benches/margin_column.inc
 
-.PHONY: all rtl generated check-generated lint test func logic signoff clean synth noise-phases crossings layout layout-plots
+.PHONY: all rtl generated check-generated lint test func logic signoff clean synth noise-phases crossings layout layout-plots profile
 
 all: rtl generated synth layout
 
@@ -80,6 +80,28 @@ logic:
 # ff_hot (8 runs, about 4 CPU-hours). Results go in the design notes' noise phase record.
 noise-phases: all
 	$(SIGNOFF) run benches/sweeps/noise_phases.toml
+
+# Outside CI: every macro bench at tt and ss_cold, run to its window of two clock cycles and then one
+# time point a step through it, for the profiles in "Bench costs": accepted and rejected points,
+# Newton iterations and the least step in each tenth of the cycle, and each run's totals up to the
+# window's end (build/profile/phases.txt); a missing run fails. BENCH:START:STOP in clock periods.
+PROFILE_WINDOWS ?= func:21:23 sleep:8:10 noise:9:11 power:8:10 timing:5:7 ratio:8:10 margin:1:3
+PROFILE_BENCHES = $(foreach window,$(PROFILE_WINDOWS),$(firstword $(subst :, ,$(window))))
+JOBS ?= 8
+
+profile: all
+	rm -rf build/profile && mkdir -p build/profile
+	$(PYTHON) tools/sim_cost.py config signoff/cam.toml build/profile/profile.toml
+	for window in $(PROFILE_WINDOWS); do set -- $$(echo $$window | tr : ' '); \
+	    $(PYTHON) tools/sim_cost.py deck benches/$$1.sp build/profile/$$1.sp $$2 $$3 || exit 1; done
+	-$(SIGNOFF) sim build/profile/profile.toml $(PROFILE_BENCHES) \
+	    --corner tt,ss_cold -j $(JOBS) --out build/profile/runs
+	status=0; for bench in $(PROFILE_BENCHES); do \
+	    for corner in tt ss_cold; do folder=$$(find build/profile/runs -type d -path "*/$$bench/$$corner"); \
+	        echo "== $$bench $$corner"; \
+	        $(PYTHON) tools/sim_cost.py phases $$folder/profile_steps.txt || status=1; \
+	        $(PYTHON) tools/sim_cost.py report $$folder/run.log || status=1; \
+	    done; done > build/profile/phases.txt 2>&1; cat build/profile/phases.txt; exit $$status
 
 # Outside CI: each block bench at the crossings of the specification's ranges (about 40 CPU-minutes).
 # Results go in the design notes' crossings record.

@@ -23,6 +23,8 @@ vs_drven s_drven 0 pwl(0 0 {0.5*tclk} 0 {0.5*tclk+100p} {vdd})
 
 .control
 run
+* the simulator's cost of this run, for "Bench costs" (tools/sim_cost.py report)
+rusage all
 let ml0 = v(xw0.ml)
 let ml1 = v(xw1.ml)
 let ml2 = v(xw2.ml)

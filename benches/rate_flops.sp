@@ -114,7 +114,7 @@ xflop98 ring98 ringb98 clk ring97 u_rst_n vdd 0 sg13g2_dfrbp_1
 xflop99 ring99 ringb99 clk ring98 u_rst_n vdd 0 sg13g2_dfrbp_1
 xflopn ringn99 ring99 vdd 0 sg13g2_inv_1
 .save v(clk) v(vdd_src) v(vddl_src) i(vvdd) i(vvddl)
-.tran 0.5n {33*tclk}
+.tran 0.5n {tstop}
 
 .control
 run

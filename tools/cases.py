@@ -112,10 +112,24 @@ def t_wake_before(index):
     return f"{index + 1}*tclk-t_wake"
 
 
-def stimulus(timeline, seed, wake_lead=False):
-    """With wake_lead, sleep moves t_wake (a parameter of the deck) before its edge instead."""
+def stop_periods(searches, extra):
+    """Where the bench's transient stops, in clock periods: 0.2 of a period after the last energy window
+    closes on its rising edge, or else 0.6 of a period after the last search's output edge, which covers
+    the falling edge that samples its vector and the hold after it."""
+    windows = [value for name, value in extra.items() if name.endswith("window") or name == "window_edges"]
+    if windows:
+        return max(window[1] for window in windows) + 0.2
+    return max(search["edge"] + search["latency"] for search in searches) + 0.6
+
+
+def stimulus(timeline, seed, stop, wake_lead=False):
+    """With wake_lead, sleep moves t_wake (a parameter of the deck) before its edge instead. stop is the
+    end of the deck's transient in clock periods, written as the parameter tstop."""
     cycles = timeline.cycles
-    lines = [HEADER.format(seed=seed).rstrip(), "* clock and user inputs, each level set half a period before its edge",
+    lines = [HEADER.format(seed=seed).rstrip(),
+             "* the transient stops at the bench's last measurement",
+             f".param tstop={{{stop:g}*tclk}}",
+             "* clock and user inputs, each level set half a period before its edge",
              clock_pwl(cycles)]
     for name in ("rst_n", "search", "force", "write", "sleep"):
         when = t_wake_before if wake_lead and name == "sleep" else half_period_before
@@ -157,7 +171,7 @@ def search_record(timeline, pattern, key, force=0, latency=3):
             "latency": latency}
 
 
-def drain(timeline, count=4):
+def drain(timeline, count=3):
     timeline.add(count)
 
 
@@ -335,7 +349,8 @@ def write_all(folder):
         seed = SEEDS[bench]
         rng = random.Random(seed)
         timeline, pattern, searches, initial, extra = builder(rng, seed)
-        (folder / f"{bench}.stim.sp").write_text(stimulus(timeline, seed, wake_lead=bench == "sleep"))
+        stop = stop_periods(searches, extra)
+        (folder / f"{bench}.stim.sp").write_text(stimulus(timeline, seed, stop, wake_lead=bench == "sleep"))
         (folder / f"{bench}.ic.sp").write_text(preload(initial, seed))
         record = expected(bench, seed, timeline, pattern, searches, initial=initial, **extra)
         (folder / f"{bench}.json").write_text(json.dumps(record, indent=1) + "\n")
