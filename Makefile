@@ -84,8 +84,11 @@ noise-phases: all
 # Outside CI: every macro bench at tt and ss_cold, run to its window of two clock cycles and then one
 # time point a step through it, for the profiles in "Bench costs": accepted and rejected points,
 # Newton iterations and the least step in each tenth of the cycle, and each run's totals up to the
-# window's end (build/profile/phases.txt); a missing run fails. BENCH:START:STOP in clock periods.
-PROFILE_WINDOWS ?= func:21:23 sleep:8:10 noise:9:11 power:8:10 timing:5:7 ratio:8:10 margin:1:3
+# window's end (build/profile/phases.txt); a missing run fails. BENCH:START:STOP in clock periods of
+# 10 ns, so the timing bench's 150 MHz runs, which signoff starts too, are not read. func steps through
+# two searches: through its last write (21 to 23) both runs stopped on "timestep too small" at 214 ns,
+# where the same deck runs through without the steps.
+PROFILE_WINDOWS ?= func:24:26 sleep:8:10 noise:9:11 power:8:10 timing:5:7 ratio:8:10 margin:1:3
 PROFILE_BENCHES = $(foreach window,$(PROFILE_WINDOWS),$(firstword $(subst :, ,$(window))))
 JOBS ?= 8
 
@@ -94,14 +97,18 @@ profile: all
 	$(PYTHON) tools/sim_cost.py config signoff/cam.toml build/profile/profile.toml
 	for window in $(PROFILE_WINDOWS); do set -- $$(echo $$window | tr : ' '); \
 	    $(PYTHON) tools/sim_cost.py deck benches/$$1.sp build/profile/$$1.sp $$2 $$3 || exit 1; done
-	-$(SIGNOFF) sim build/profile/profile.toml $(PROFILE_BENCHES) \
+	-$(SIGNOFF) sim build/profile/profile.toml $(filter-out margin,$(PROFILE_BENCHES)) \
 	    --corner tt,ss_cold -j $(JOBS) --out build/profile/runs
+	-$(SIGNOFF) sim build/profile/profile.toml margin --corner tt,ss_cold --samples 2 -j $(JOBS) \
+	    --out build/profile/runs_margin
 	status=0; for bench in $(PROFILE_BENCHES); do \
-	    for corner in tt ss_cold; do folder=$$(find build/profile/runs -type d -path "*/$$bench/$$corner"); \
-	        echo "== $$bench $$corner"; \
-	        $(PYTHON) tools/sim_cost.py phases $$folder/profile_steps.txt || status=1; \
-	        $(PYTHON) tools/sim_cost.py report $$folder/run.log || status=1; \
-	    done; done > build/profile/phases.txt 2>&1; cat build/profile/phases.txt; exit $$status
+	    for corner in tt ss_cold; do folders=$$(find build/profile/runs build/profile/runs_margin -type d \
+	        \( -path "*/$$bench/$$corner" -o -path "*/$$bench/$${corner}_sample_1" \) | sort); \
+	        [ -n "$$folders" ] || { echo "== $$bench $$corner: no run"; status=1; }; \
+	        for folder in $$folders; do echo "== $$folder"; \
+	            $(PYTHON) tools/sim_cost.py phases $$folder/profile_steps.txt || status=1; \
+	            $(PYTHON) tools/sim_cost.py report $$folder/run.log || status=1; \
+	    done; done; done > build/profile/phases.txt 2>&1; cat build/profile/phases.txt; exit $$status
 
 # Outside CI: each block bench at the crossings of the specification's ranges (about 40 CPU-minutes).
 # Results go in the design notes' crossings record.

@@ -20,6 +20,9 @@ Transient analysis time = 40
 Transient load time = 30
 Transient factor time = 2
 Transient solve time = 1
+Netlist loading time = 4
+Subckt and Param expansion time = 2
+Netlist parsing time = 1
 """
 
 DECK = """tiny bench
@@ -57,6 +60,7 @@ class Counters(unittest.TestCase):
         self.assertAlmostEqual(derived["iterations_per_point"], 4.0)
         self.assertAlmostEqual(derived["load_pct"], 75.0)
         self.assertAlmostEqual(derived["outside_transient_s"], 10.0)
+        self.assertAlmostEqual(derived["netlist_s"], 7.0)
 
     def test_last_block_counts(self):
         earlier = RUSAGE.replace("= 1200", "= 5")
@@ -71,7 +75,7 @@ class Counters(unittest.TestCase):
         with self.assertRaises(sim_cost.CostError):
             sim_cost.counters(RUSAGE.replace("= 1200", "= 12x0"))
 
-    def test_points_that_do_not_add_up_fail(self):
+    def test_more_points_than_counted_fail(self):
         with self.assertRaises(sim_cost.CostError):
             sim_cost.counters(RUSAGE.replace("Accepted timepoints = 300", "Accepted timepoints = 310"))
 
@@ -140,6 +144,25 @@ class Phases(unittest.TestCase):
         for log in (short_first, long_first):
             tclk, records = sim_cost.steps(log)
             self.assertAlmostEqual(sim_cost.phases(tclk, records)[0]["least_step"], 0.01e-9)
+
+    def test_table_has_a_column_a_profile(self):
+        with tempfile.TemporaryDirectory() as folder:
+            first, second = Path(folder) / "a.txt", Path(folder) / "b.txt"
+            first.write_text(step_log([(30.0e-9, 1, 3, 0), (30.5e-9, 1, 5, 2)]))
+            second.write_text(step_log([(30.0e-9, 1, 3, 0), (35.5e-9, 1, 7, 1)]))
+            out = io.StringIO()
+            with redirect_stdout(out):
+                self.assertEqual(sim_cost.main(["table", f"tt={first}", f"ss_cold={second}"]), 0)
+            lines = out.getvalue().splitlines()
+            row = lines.index("   * - 0 to 1")
+            self.assertEqual(lines[row + 1], "     - 1, 2, 5, 500.0")
+            self.assertEqual(lines[row + 2], "     - 0, 0, 0, -")
+            row = lines.index("   * - 5 to 6")
+            self.assertEqual(lines[row + 2], "     - 1, 1, 7, 5500.0")
+
+    def test_table_without_names_fails(self):
+        with redirect_stderr(io.StringIO()):
+            self.assertEqual(sim_cost.main(["table", "a.txt"]), 1)
 
     def test_not_a_profile_fails(self):
         with self.assertRaises(sim_cost.CostError):

@@ -9,6 +9,7 @@
     phases STEPS                   accepted and rejected points, Newton iterations and the least step
                                    in each tenth of the clock cycle, from a profile deck's
                                    profile_steps.txt
+    table NAME=STEPS...            the same as one reStructuredText table, a column a profile
 
 A run that stopped ("simulation aborted", "timestep too small") or a block with a missing or unread
 counter fails.
@@ -31,6 +32,9 @@ COUNTERS = {
     "load_s": "Transient load time",
     "factor_s": "Transient factor time",
     "solve_s": "Transient solve time",
+    "loading_s": "Netlist loading time",
+    "expansion_s": "Subckt and Param expansion time",
+    "parsing_s": "Netlist parsing time",
 }
 STOPPED = ("simulation aborted", "timestep too small", "simulation(s) aborted")
 NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
@@ -60,19 +64,21 @@ def counters(text, where="log"):
         found[name] = float(values[-1])
     if found["accepted"] <= 0:
         raise CostError(f"{where}: no accepted time point")
-    if found["accepted"] + found["rejected"] != found["points"]:
-        raise CostError(f"{where}: accepted and rejected points do not add up to the time points")
+    if found["accepted"] + found["rejected"] > found["points"]:
+        raise CostError(f"{where}: more accepted and rejected points than time points")
     return found
 
 
 def figures(found):
-    """Rejected share of all time points, iterations an accepted point, and the load's share of the
-    transient time."""
+    """Rejected share of the accepted and rejected points, iterations an accepted point, and the load's
+    share of the transient time. ngspice counts a few more time points than accepted and rejected
+    ones together (10 more in 1880 in a power run)."""
     return {
-        "rejected_pct": 100.0 * found["rejected"] / found["points"],
+        "rejected_pct": 100.0 * found["rejected"] / (found["accepted"] + found["rejected"]),
         "iterations_per_point": found["iterations"] / found["accepted"],
         "load_pct": 100.0 * found["load_s"] / found["transient_s"] if found["transient_s"] > 0 else math.nan,
         "outside_transient_s": found["total_s"] - found["transient_s"],
+        "netlist_s": found["loading_s"] + found["expansion_s"] + found["parsing_s"],
     }
 
 
@@ -82,7 +88,8 @@ def run_name(path):
     return "/".join(parts[-3:-1]) if len(parts) >= 3 else str(path)
 
 
-def report(paths, out=sys.stdout):
+def report(paths, out=None):
+    out = out or sys.stdout
     rows = []
     for path in paths:
         try:
@@ -92,11 +99,11 @@ def report(paths, out=sys.stdout):
         found = counters(text, str(path))
         rows.append((run_name(path), found, figures(found)))
     print(f"{'run':24} {'accepted':>9} {'rejected':>9} {'rej %':>6} {'iterations':>10} {'it/pt':>6} "
-          f"{'load %':>6} {'tran s':>8} {'other s':>8}", file=out)
+          f"{'load %':>6} {'tran s':>8} {'other s':>8} {'netlist s':>9}", file=out)
     for name, found, derived in rows:
         print(f"{name:24} {found['accepted']:9.0f} {found['rejected']:9.0f} {derived['rejected_pct']:6.1f} "
               f"{found['iterations']:10.0f} {derived['iterations_per_point']:6.2f} {derived['load_pct']:6.1f} "
-              f"{found['transient_s']:8.1f} {derived['outside_transient_s']:8.1f}", file=out)
+              f"{found['transient_s']:8.1f} {derived['outside_transient_s']:8.1f} {derived['netlist_s']:9.1f}", file=out)
     return rows
 
 
@@ -201,13 +208,33 @@ def phases(tclk, records, bins=10):
     return table
 
 
-def print_phases(tclk, table, out=sys.stdout):
+def print_phases(tclk, table, out=None):
+    out = out or sys.stdout
     width = tclk / len(table)
     print(f"{'phase ns':>12} {'accepted':>9} {'rejected':>9} {'iterations':>10} {'least step ps':>14}", file=out)
     for index, row in enumerate(table):
         least = f"{row['least_step'] * 1e12:14.2f}" if row["least_step"] < math.inf else f"{'-':>14}"
         print(f"{index * width * 1e9:5.1f}-{(index + 1) * width * 1e9:<5.1f} {row['accepted']:9.0f} "
               f"{row['rejected']:9.0f} {row['iterations']:10.0f} {least}", file=out)
+
+
+def rst_table(columns, out=None):
+    """One reStructuredText list-table of the phase bins, with accepted, rejected, iterations and the
+    least step in ps for each named profile: columns is a list of (name, tclk, table)."""
+    out = out or sys.stdout
+    bins = len(columns[0][2])
+    print(".. list-table::\n   :header-rows: 1\n", file=out)
+    print("   * - ns after the rising edge", file=out)
+    for name, _, _ in columns:
+        print(f"     - {name}: accepted, rejected, iterations, least step (ps)", file=out)
+    tclk = columns[0][1]
+    for index in range(bins):
+        width = tclk / bins * 1e9
+        print(f"   * - {index * width:.0f} to {(index + 1) * width:.0f}", file=out)
+        for _, _, table in columns:
+            row = table[index]
+            least = f"{row['least_step'] * 1e12:.1f}" if row["least_step"] < math.inf else "-"
+            print(f"     - {row['accepted']:.0f}, {row['rejected']:.0f}, {row['iterations']:.0f}, {least}", file=out)
 
 
 def main(argv=None):
@@ -224,6 +251,8 @@ def main(argv=None):
     config.add_argument("out", type=Path)
     phase = sub.add_parser("phases")
     phase.add_argument("steps", type=Path, help="profile_steps.txt of a profile run")
+    table = sub.add_parser("table")
+    table.add_argument("named", nargs="+", help="NAME=profile_steps.txt, one column each")
     arguments = parser.parse_args(argv)
     try:
         if arguments.command == "report":
@@ -233,6 +262,17 @@ def main(argv=None):
             arguments.out.write_text(text)
         elif arguments.command == "config":
             arguments.out.write_text(profile_config(arguments.config.read_text(), arguments.out.parent.as_posix()))
+        elif arguments.command == "table":
+            columns = []
+            for named in arguments.named:
+                name, _, path = named.partition("=")
+                if not path:
+                    raise CostError(f"'{named}' is not NAME=FILE")
+                tclk, records = steps(Path(path).read_text(errors="replace"), path)
+                columns.append((name, tclk, phases(tclk, records)))
+            if len({tclk for _, tclk, _ in columns}) != 1:
+                raise CostError("the profiles have different clock periods")
+            rst_table(columns)
         else:
             tclk, records = steps(arguments.steps.read_text(errors="replace"), str(arguments.steps))
             print_phases(tclk, phases(tclk, records))
