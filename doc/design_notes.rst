@@ -55,6 +55,20 @@ Time step too small at 35 ns
    default vntol and abstol and again with 10 uV and 10 pA. Its latches had no preload and started
    metastable (see below); with the preload it runs at every corner.
 
+Sleep bench stopping at trtol 2
+   Trapezoidal integration at trtol 2 in the sleep deck, tried to cut its cost, stopped with
+   "timestep too small" at 82 to 84 ns, on vdd's feed as the wake switches the header on, at tt,
+   ss_cold, ff_hot and sf_cold (fs_hot ran through with the figures of trtol 1). The deck keeps
+   trtol 1 (bench costs, trial B).
+
+Step profile stopping in the func bench
+   The func deck run to 210 ns and then one time point a step (``make profile``) stopped on
+   "timestep too small" at 214.0 ns at ss_cold and 214.3 ns at tt, in the last write (at tt after
+   "too many iterations without convergence" right at the pause); the same deck runs through that
+   write in every CI run, so the stop comes with the pauses and resumptions of the steps, whose
+   cause inside ngspice was not looked into. The profile of func now steps through two searches
+   (240 to 260 ns), where both corners ran through.
+
 Margin column failing its operating point at ss_cold
    The segment column of the margin bench had its receivers enabled from time zero, so the
    operating point started them in evaluation at their metastable point, and with mismatch at

@@ -218,3 +218,18 @@ design now covers them.
      - Each register group of the core is clocked through a kit clock gate (``sg13g2_lgcp_1``) only
        on its use.
      - controller energy bench on transistors at tt (``ctrl_energy``).
+   * - 30
+     - CI took 90 to 92 minutes on eight cores of one machine (about 640 CPU-minutes) before the
+       model, the fault reruns and the routed netlists in the sleep bench; in a profile of 60 ns at
+       ss_cold a quarter of the time points were rejected, at 4.2 Newton iterations an accepted
+       point, with 90% of the time in device evaluation.
+     - serious
+     - Every macro deck prints its counts; each bench stops at its last measurement; trapezoidal
+       integration in the noise, power and ratio decks; budgets for the model and flow benches.
+       On one machine the CI run went from 300 to 281 CPU-minutes (41 to 39 minutes of wall time)
+       against the aim of 60%, which stays open (``ci_cost`` on the pending list): every setting
+       that cut the time step's cost further moved a time or a margin beyond the rounding, or
+       stopped a run. signoff starts runs in the order of the locked rows, so the benches can't be
+       listed longest first.
+     - the baseline and final CI runs, the profiles (``make profile``) and every trial, in the bench
+       costs ("Cutting the simulator's cost").

@@ -39,8 +39,10 @@ wire loads; signoff's tables call these rows "schematic", because those other bl
 layout. In the func, timing, margin, noise, power and ratio benches the controller runs as RTL in
 ngspice's d_cosim (Verilator); in the sleep bench both controller halves run as synthesised kit
 cells on transistors with the header. Figures marked CI come from the `signoff run
-signoff/cam.toml` of one `.ci/run` on a clean clone of commit 4f8e0d6 (later commits change only
-documentation and one comment of a bench); the figures in parentheses are the schematic ones of the CI run of commit f16895b,
+signoff/cam.toml` of one `.ci/run` on a clean clone of commit 143c318 (later commits change only
+documentation and an own row of the pending list); every figure equals that of the baseline run of
+commit fdc8773 on the same machine except search_power and energy_ratio, which the power and ratio decks' trapezoidal integration moved by -0.70% and -0.96%
+("Bench costs"); the figures in parentheses are the schematic ones of the CI run of commit f16895b,
 before the blocks were drawn.
 
 | Row | Limit | Figure | Corner | Bench | Run |
@@ -51,9 +53,9 @@ before the blocks were drawn.
 | sense_margin: match line from the trip point at the sensing instant, 20 samples | at least 100 mV | 215 mV (221) | ss_cold | margin | CI |
 | sense_margin, 20 samples | at least 100 mV | 367 mV (364) | tt | margin | CI |
 | noise_wrong_bits: 24 searches with 100 mV of supply noise | 0 | 0 of 384 at every corner | all five | noise | CI |
-| search_power: random keys against random data | at most 0.4 mW | 0.328 mW (0.140) | tt | power | CI |
-| energy_ratio: key missing every word in segment one, plain against forced | at most 60% | 44.5% (41.3%) | tt | ratio | CI |
-| energy_ratio_stretch | at most 45% | 44.5% (41.3%) | tt | ratio | CI |
+| search_power: random keys against random data | at most 0.4 mW | 0.326 mW (0.140) | tt | power | CI |
+| energy_ratio: key missing every word in segment one, plain against forced | at most 60% | 44.1% (41.3%) | tt | ratio | CI |
+| energy_ratio_stretch | at most 45% | 44.1% (41.3%) | tt | ratio | CI |
 | sleep_current, both rails, data retained, controller on transistors from vddc's floor | at most 2 uA | 1.42 uA (1.39) | ff_hot | sleep | CI |
 | wake_cycles, sleep_retention | at most 5, 0 | 3, 0 of 48 at every corner | all five | sleep | CI |
 | match_hold (own row): sensed output valid after its edge, less 0.2 ns | at least 0 ns | 0.44 ns (0.64 at tt, 0.96 at ss_cold) | ff_hot | func | CI |
@@ -72,8 +74,8 @@ no longer carries its wire estimates.
 
 The controller is outside the power row. On transistors at tt, with each register group
 clock-gated, it draws 2.54 pJ a search (`ctrl_energy`, 24 back-to-back random searches, synthesised
-netlist without wires or clock tree), against 3.28 pJ for the array with its drawn blocks
-(0.328 mW at 100 MHz), so the whole filter takes about 5.8 pJ a search. The plan's budget for the controller is 1.0 pJ, and that
+netlist without wires or clock tree), against 3.26 pJ for the array with its drawn blocks
+(0.326 mW at 100 MHz), so the whole filter takes about 5.8 pJ a search. The plan's budget for the controller is 1.0 pJ, and that
 figure is still open; it was measured before the core took its reset through a kit buffer (below),
 which does not switch during searches. The core's 105 flip-flops take their reset through a kit
 `sg13g2_buf_8` at the core's input: from the one small gate of the always-on half alone, the release
@@ -136,8 +138,8 @@ Run the project's tests:
 | layout/ | the klayout.db script that draws the segment and the receiver, and the one that pictures them |
 | rtl/ | the controller's two halves, their top and its d_cosim wrapper |
 | flow/ | the controller's synthesis in the stock OpenROAD flow (`make synth`) |
-| benches/ | the macro benches, the block benches, the generated harness; `sweeps/` holds the runs kept outside CI (`make noise-phases`, `make crossings`) |
-| tools/ | netlist, case and stimulus generators, the gate-level netlist converter, waveform measurements |
-| tests/ | `cases/` (generated inputs and expected results), the measurement tests |
+| benches/ | the macro benches, the block benches, the generated harness; `sweeps/` holds the runs kept outside CI (`make noise-phases`, `make crossings`); `make profile` steps each macro bench through two cycles for the bench costs |
+| tools/ | netlist, case and stimulus generators, the gate-level netlist converter, waveform measurements, the simulator's cost report (`sim_cost.py`) |
+| tests/ | `cases/` (generated inputs and expected results), the tests of the measurements and of the cost report |
 | signoff/ | `cam.toml` (the specification's rows), the lock copy, `blocks.toml` (block budgets), `layout.toml` (the drawn blocks), `pending` |
 | doc/ | design review, design notes, bench costs, pictures of the drawn blocks |
