@@ -265,9 +265,10 @@ cycles and then one accepted time point a step through it, writing the time and 
 each step. The windows: func 240 to 260 ns (two searches), sleep 80 to 100 ns (sleep falls at 80 ns
 and the first edge of the wake is at 90 ns), noise 90 to 110 ns (a rising supply edge at 105 ns),
 power and ratio 80 to 100 ns (searches of random and of missing keys), timing 50 to 70 ns (two
-searches back to back), margin 10 to 30 ns (first sample of each corner). The runs below are one
-``make profile`` of commit 143c318, with up to 14 simulations sharing the eight cores, so their
-seconds run high; the counts are the runs' own. Totals are of each run up to its window's end;
+searches back to back), margin 10 to 30 ns (first sample of each corner). The runs below are the
+profile decks of the benches as they stand in commit 143c318, run by the steps of ``make profile``
+(func and margin in runs of their own, while the recipe was being mended), with up to 14 simulations
+sharing the eight cores, so their seconds run high; the counts are the runs' own. Totals are of each run up to its window's end;
 "other" is ngspice's analysis time outside the transient (the operating point) and "netlist" its
 loading, subcircuit expansion and parsing.
 
