@@ -267,7 +267,7 @@ and the first edge of the wake is at 90 ns), noise 90 to 110 ns (a rising supply
 power and ratio 80 to 100 ns (searches of random and of missing keys), timing 50 to 70 ns (two
 searches back to back), margin 10 to 30 ns (first sample of each corner). The runs below are the
 profile decks of the benches as they stand in commit 143c318, run by the steps of ``make profile``
-(func and margin in runs of their own, while the recipe was being mended), with up to 14 simulations
+(func and margin in separate runs of the same decks), with up to 14 simulations
 sharing the eight cores, so their seconds run high; the counts are the runs' own. Totals are of each run up to its window's end;
 "other" is ngspice's analysis time outside the transient (the operating point) and "netlist" its
 loading, subcircuit expansion and parsing.
