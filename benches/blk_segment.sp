@@ -44,6 +44,8 @@ vm1 vdd vdd1 0
 
 * sleep leakage on quiet rails of their own: a cell with its word, local and match lines low and
 * its bit lines high, and a sense amplifier with pre and en low
+* The drawn segment is extracted flat, so the cell and the sense amplifier can be leaked apart only
+* as schematics. A drawn segment in the same state, on its own rail, gives their sum for comparison.
 vsupc vcsrc 0 {vdd}
 rsupc vcsrc vcell_r 1
 lsupc vcell_r vcell 1n
@@ -52,6 +54,11 @@ vsups vssrc 0 {vdd}
 rsups vssrc vsense_r 1
 lsups vsense_r vsense 1n
 xsleep ml_sleep 0 0 out_sleep vsense 0 mlsa
+vsupq vqsrc 0 {vdd}
+rsupq vqsrc vquiet_r 1
+lsupq vquiet_r vquiet 1n
+xquiet vquiet vquiet vquiet vquiet vquiet vquiet vquiet vquiet vquiet vquiet 0 0 0 0 0 0 0 0 0 0 0
++ 0 0 out_quiet vquiet 0 cam_segment
 
 * words 0 to 2 start inverted so that every write has to flip its cell
 .ic v(xseg0.xc0.d)=0 v(xseg0.xc0.db)=1 v(xseg0.xc1.d)=1 v(xseg0.xc1.db)=0
@@ -67,9 +74,12 @@ xsleep ml_sleep 0 0 out_sleep vsense 0 mlsa
 + v(xseg3.xc2.d)=1 v(xseg3.xc2.db)=0 v(xseg3.xc3.d)=1 v(xseg3.xc3.db)=0
 + v(xseg3.xc4.d)=0 v(xseg3.xc4.db)=1
 + v(xleak.d)=1 v(xleak.db)=0
++ v(xquiet.xc0.d)=1 v(xquiet.xc0.db)=0 v(xquiet.xc1.d)=0 v(xquiet.xc1.db)=1
++ v(xquiet.xc2.d)=1 v(xquiet.xc2.db)=0 v(xquiet.xc3.d)=1 v(xquiet.xc3.db)=0
++ v(xquiet.xc4.d)=0 v(xquiet.xc4.db)=1
 
 .save v(vsrc) v(clk) v(lsl0) v(out0) v(out1) v(out2) v(out3)
-+ v(xseg0.ml) v(xseg1.ml) v(xseg2.ml) v(xseg3.ml) i(vm1) i(vsupc) i(vsups)
++ v(xseg0.ml) v(xseg1.ml) v(xseg2.ml) v(xseg3.ml) i(vm1) i(vsupc) i(vsups) i(vsupq)
 + v(xseg0.xc0.d) v(xseg0.xc1.d) v(xseg0.xc2.d) v(xseg0.xc3.d) v(xseg0.xc4.d)
 + v(xseg1.xc0.d) v(xseg1.xc1.d) v(xseg1.xc2.d) v(xseg1.xc3.d) v(xseg1.xc4.d)
 + v(xseg2.xc0.d) v(xseg2.xc1.d) v(xseg2.xc2.d) v(xseg2.xc3.d) v(xseg2.xc4.d)
@@ -162,6 +172,7 @@ meas tran peak_ml3 max v(xseg3.ml) from=$&edge_a to=46.5n > /dev/null
 * sleep leakage
 meas tran leak_cell avg i(vsupc) from=25n to=46n > /dev/null
 meas tran leak_sense avg i(vsups) from=25n to=46n > /dev/null
+meas tran leak_segment avg i(vsupq) from=25n to=46n > /dev/null
 
 * stored bits after the writes and both searches
 compose pattern values 1 0 1 1 0 1 0 0 1 0 0 0 1 1 1 1 0 1 1 0
@@ -195,6 +206,7 @@ let disabled_out_mv = 1e3*peak_out3
 let disabled_ml_mv = 1e3*peak_ml3
 let leak_cell_na = -1e9*leak_cell
 let leak_sense_na = -1e9*leak_sense
+let leak_segment_na = -1e9*leak_segment
 echo "ml_precharge_pct = $&ml_precharge_pct"
 echo "t_local_ns = $&t_local_ns"
 echo "t_settle_ns = $&t_settle_ns"
@@ -204,5 +216,6 @@ echo "disabled_out_mv = $&disabled_out_mv"
 echo "disabled_ml_mv = $&disabled_ml_mv"
 echo "leak_cell_na = $&leak_cell_na"
 echo "leak_sense_na = $&leak_sense_na"
+echo "leak_segment_na = $&leak_segment_na"
 .endc
 .end

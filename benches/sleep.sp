@@ -35,6 +35,7 @@ vvddl vddl_src 0 {vddl}
 .include $ROOT/build/synth/sleep_harness.inc
 .include $ROOT/tests/cases/sleep.stim.sp
 .include $ROOT/tests/cases/sleep.ic.sp
+.include $ROOT/tests/cases/sleep.latches.sp
 
 .save v(clk) v(c_match_valid) v(c_match0) v(c_match1) v(c_match2) v(c_match3) v(c_match4) v(c_match5)
 + v(c_match6) v(c_match7) v(c_match8) v(c_match9) v(c_match10) v(c_match11) v(c_match12) v(c_match13)
@@ -51,5 +52,13 @@ meas tran vddc_floor_v avg v(vddc) from=60n to=80n
 set wr_singlescale
 set wr_vecnames
 wrdata waves.txt v(clk) v(c_match_valid) v(c_match0) v(c_match1) v(c_match2) v(c_match3) v(c_match4) v(c_match5) v(c_match6) v(c_match7) v(c_match8) v(c_match9) v(c_match10) v(c_match11) v(c_match12) v(c_match13) v(c_match14) v(c_match15) v(vdd_src) v(vddl_src) i_vdd i_vddl v(vddc)
+
+* stored bits, read at the end of the run
+let t_read = time[length(time) - 1]
+echo "node volts" > latches.txt
+foreach node $latch_nodes
+  meas tran level find v($node) at=$&t_read > /dev/null
+  echo "$node $&level" >> latches.txt
+end
 .endc
 .end

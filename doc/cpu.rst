@@ -715,7 +715,9 @@ corner with the change in a copy of the deck.
        0.257388 against 0.258039 mW (-0.25%). ratio: tt 44.0888 against 44.5178% (-0.96%; plain
        energy -0.98%), ss_cold 44.3011 against 44.3544% (plain 4.16039 pJ, -0.89%; forced 9.39117 pJ,
        -0.77%). timing at ss_cold: settle 2.4248 against 2.45906 ns (-34 ps), at 150 MHz 0.7331
-       against 0.758962 ns
+       against 0.758962 ns. In the final CI run the controller's time fell behind the analog time
+       by up to 113 ps in the noise bench against 74 ps with gear (design notes, "Controller time
+       behind the analog time")
      - in the noise, power and ratio decks only; not in func, margin and timing
    * - xtrtol 14 in place of 7 (the bridges' truncation-error factor)
      - the 100 ns power run: 5490 iterations (-21%)
@@ -770,8 +772,10 @@ system time, 281 CPU-minutes in all, which is 94% of the baseline's 300. Block c
 OPEN (spec group 438 s), macro configuration SIGNOFF OPEN (16 of 21 spec items, spec group 2306 s),
 layout configuration SIGNOFF PASS (spec group 101 s). Every printed figure of the three
 configurations is equal to the baseline's, all 40 margin samples and every block row included,
-except two that trial A moves inside the rounding: search_power 0.325745 against 0.328025 mW
-(-0.70%) and energy_ratio 44.0888 against 44.5178% (-0.96%).
+except two that trial A moves inside the rounding, search_power 0.325745 against 0.328025 mW
+(-0.70%) and energy_ratio 44.0888 against 44.5178% (-0.96%), and the sleep current at tt, which no
+row judges, 0.0325167 against 0.0325268 uA (-0.03%), after the sleep deck's shorter run and smaller
+save list, which were not tried apart.
 
 Wall time of the macro runs, summed by bench, against the baseline: func 102.6 minutes (102.0),
 noise 60.7 (77.1), sleep 58.7 (58.0), margin 26.6 (25.5), timing 15.4 (15.7), power 10.9 (14.3),

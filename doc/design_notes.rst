@@ -19,6 +19,18 @@ Controller bridge stepping back in time
    time of its own. Verilator's shim also sets bits with 32-bit shifts and orders ports by their C
    type, so the wrapper's ports are 17 to 32 bits wide. Icarus still runs the controller bench.
 
+Controller time behind the analog time
+   With Verilator, ngspice still prints "XSPICE time is behind vtime" with the two times, near clock
+   edges after rejected steps, so a controller output can move against the array by the difference.
+   In the CI run of commit 143c318 the func bench printed 8 (fs_hot) to 50 (ss_cold) of them, up to
+   26 ps at fs_hot, 45 ps at tt and 69 ps at sf_cold, and the timing run at ss_cold 7, up to 37 ps.
+   Trapezoidal integration raised them in the decks that use it: the noise bench printed 14 to 27 a
+   run, up to 113 ps at tt (16 to 28, up to 74 ps, with gear in the baseline run of commit fdc8773),
+   power 26 against 7 and ratio 13 against 5, up to 45 ps in both. Those benches judge wrong bits
+   and energy, and their figures held within the rounding of the bench costs. The timing and hold
+   rows keep more margin than the largest difference seen in their own benches (0.96 ns of hold
+   margin at ss_cold, 0.44 ns at ff_hot).
+
 Array running from its decoupling capacitors
    ``cam_array`` was first a subcircuit with 134 ports, and the array's high levels fell from
    1.2 V to 0.8 V over three cycles. This was first put down to ngspice dropping ports beyond the
@@ -90,6 +102,10 @@ Kit flip-flop leakage
    stopped (0.76 nA at tt), against the 5 to 10 nA that the plan took from the kit's Liberty. About
    100 controller flip-flops would draw 3.1 uA, above the 2 uA sleep row on their own. The
    controller must shed flip-flops before its synthesised netlist enters the sleep bench.
+   With the pipeline half switched off in sleep, about 7 flip-flops and 40 gates stay on vdd, and
+   the block row aon_leak holds them together to 0.42 uA, so the per-flip-flop budget of 10 nA is
+   retired. The 31 nA comes from ``signoff sim signoff/blocks.toml blk_flop`` (a one stored); with
+   a zero stored, the same deck with its data input tied low gave 22.2 nA.
 
 Clock gate instance named with a keyword
    The core's clock gate instantiated the kit cell as ``cell``, which is a keyword in
@@ -247,10 +263,11 @@ Receiver lines still high 1 ns into precharge
 
 Receiver resolve time on the drawing
    Drawn, the receiver drives its line to 90% of vdd 1.22 ns after the falling clock at ss_cold in
-   the 0.35 V cases (0.58 ns at tt, 0.80 ns at ff_hot), against the plan's 1.0 ns, which the block
-   configuration holds on the schematic (0.49 ns at tt). A wider tail switch (1.8 um) gave the same
-   time, so the latch nodes' 5 to 6 fF of wiring sets it. The macro's rows on the drawn blocks
-   carry this delay; it is one reason why the 150 MHz stretch row is no longer met.
+   the 0.35 V cases (0.80 ns at tt, 0.58 ns at ff_hot), against the plan's 1.0 ns, which the
+   schematic meets (0.71 ns at ss_cold). A wider tail switch (1.8 um) gave the same time, so the
+   latch nodes' 5 to 6 fF of wiring sets it. The macro's rows on the drawn blocks carry this delay;
+   it is one reason why the 150 MHz stretch row is no longer met. The block configuration now
+   judges the drawn receiver, and its resolve rows stand on the pending list.
 
 Receiver budgets missed on the drawing
    On the extracted receiver at ss_cold (``blk_receiver`` in the layout configuration as it stood
@@ -260,6 +277,15 @@ Receiver budgets missed on the drawing
    full vddl, into its 2.8 fF of wiring; 7.7 fF of input capacitance (5 fF), of which 1.8 fF is
    the extracted wiring on the input and the rest was not broken down; and 51 fJ an evaluation.
    None of them is fixed. The macro's rows, which hold the whole array, are met.
+
+Drawn receiver slow to clear with mismatch at ss_cold
+   With the block configuration on the drawn receiver, the mismatch run at ss_cold gives wrong
+   decisions in two cycles in 4 of its 10 samples: after lsl wins, it is still at 128 to 183 mV
+   1 ns into precharge, above the bench's 108 mV (77 mV for the nominal drawing, 2 mV on the
+   schematic), so the next evaluation starts from a line that has not cleared. The receiver's
+   resets were widened for the drawing once already ("Receiver lines still high 1 ns into
+   precharge"). Not fixed; the row stands on the pending list. The macro's func, noise and margin rows, which use the drawn receiver at every
+   corner and with the margin column's mismatch at ss_cold, have not failed.
 
 Controller switch
 -----------------

@@ -4,6 +4,7 @@ Design review
 The plan was reviewed before design work by reviewers who had no part in it. Each finding below
 was shown with a failing case, and the plan was changed where the table says so. Cases 13 to 15
 came from a second reading of the plan and were checked against the design as it now stands.
+Cases 27 to 39 came from a review of the design with the drawn segment and receiver.
 
 .. list-table::
    :header-rows: 1
@@ -218,6 +219,25 @@ design now covers them.
      - Each register group of the core is clocked through a kit clock gate (``sg13g2_lgcp_1``) only
        on its use.
      - controller energy bench on transistors at tt (``ctrl_energy``).
+   * - 27
+     - The drawn cell is 6.42 by 8.54 um (54.8 um2), 3.7 times the plan's 15 um2, so the macro
+       projects to about 35,800 um2.
+     - serious
+     - A compact cell drawn as a memory cell comes after the specification is built.
+     - none yet; the layout script prints the segment's size and the README the cell pitch.
+   * - 28
+     - The power row went from 0.140 mW on the schematic to 0.328 mW with the drawn blocks, about
+       1.9 pJ a search of drawn wiring.
+     - serious
+     - The model's energy split must name where it goes, net by net; the compact cell then takes
+       out the miss pulse.
+     - none yet; the model's energy bench at every corner.
+   * - 29
+     - The 150 MHz stretch row, met on the schematic (1.92 ns), is missed with the drawn blocks
+       (0.76 ns at ss_cold) and was not on the pending list.
+     - moderate
+     - On the pending list as ``stretch_150mhz`` with its figure and causes, until the compact cell.
+     - timing bench at 150 MHz, ss_cold.
    * - 30
      - CI took 90 to 92 minutes on eight cores of one machine (about 640 CPU-minutes) before the
        model, the fault reruns and the routed netlists in the sleep bench; in a profile of 60 ns at
@@ -233,3 +253,65 @@ design now covers them.
        listed longest first.
      - the baseline and final CI runs, the profiles (``make profile``) and every trial, in the bench
        costs ("Cutting the simulator's cost").
+   * - 31
+     - The block configuration simulated the segment and the receiver as schematics, without their
+       wiring, so their block rows were optimistic.
+     - moderate
+     - The block configuration takes both drawings. Eight block rows then fail (segment and
+       receiver energy, the receiver's resolve time with and without mismatch, its decisions with
+       mismatch at ss_cold, its static current, leakage and input capacitance) and stand on the
+       pending list with their figures.
+     - block configuration in CI.
+   * - 32
+     - No net between blocks but the global search lines carries a wire estimate: the match outputs,
+       en2 and en3, the column precharge clocks, the keys, the word lines and the array clock.
+     - serious
+     - Not repaired yet; on the pending list as ``wire_loads``.
+     - none yet; timing, func, margin and power with the estimates.
+   * - 33
+     - A runt on ``on`` at sleep entry can clear the always-on half's pgood flip-flop and leave the
+       header's own pgood latch high, so the macro stays asleep for good.
+     - serious
+     - Not repaired yet; on the pending list as ``pgood_latch``.
+     - none yet; the logic bench's release sweep and a transistor bench of the always-on half.
+   * - 34
+     - The crossings, the noise-phase sweep and the drawn-segment bench rest on schematic timing.
+     - moderate
+     - Not rerun yet; on the pending list as ``drawn_records``.
+     - none yet; ``make crossings`` and ``make noise-phases`` on the drawn blocks.
+   * - 35
+     - The sensing margin is taken from a dynamic trip point, which overstates the full-match margin
+       and understates the miss margin.
+     - moderate
+     - Not repaired yet; on the pending list as ``static_trip_point``.
+     - none yet; a DC sweep of each margin sample's sense amplifier.
+   * - 36
+     - The retention row read three searches (48 match bits), so a bit flipped in sleep in a word
+       that no search hits was never seen.
+     - moderate
+     - The sleep bench reads all 240 latches at the end of its run and prints the flipped bits,
+       held to zero by the row ``sleep_stored_bits`` at every corner.
+     - sleep bench at every corner; the measurement's tests.
+   * - 37
+     - The per-flip-flop leakage budget of 10 nA came from a plan in which about 100 flip-flops
+       stayed on vdd.
+     - decision
+     - The row is retired; aon_leak holds the always-on half as a whole, and the design notes keep
+       the kit flip-flop's 31 nA.
+     - block configuration (aon_leak).
+   * - 38
+     - d_cosim reports its time behind the analog time near clock edges, up to 45 ps in one func run
+       at tt.
+     - minor
+     - In the design notes with its size in every bench ("Controller time behind the analog
+       time"), up to 113 ps in the noise bench with trapezoidal integration; the timing and hold
+       rows keep more margin.
+     - func, timing and noise logs of the CI run.
+   * - 39
+     - The latch preloads name the extracted nodes, so ``signoff sim --schematic`` of a macro bench
+       stops on ".ic syntax error".
+     - minor
+     - The margin column takes the schematic names. signoff does not rename a segment inside the
+       array subcircuit onto its extraction, so the array's preloads keep the extracted names, and
+       the item stands on the pending list as a tool limitation (``schematic_preload``).
+     - margin bench; a copy of the power deck with the schematic names ran once at tt.

@@ -350,6 +350,98 @@ class EnergyTest(unittest.TestCase):
         self.assertAlmostEqual(measure.sleep_current(waves, case, TCLK), 2.0e-6, delta=0.05e-6)
 
 
+class LatchTest(unittest.TestCase):
+    def setUp(self):
+        self.folder = tempfile.TemporaryDirectory()
+        self.path = Path(self.folder.name) / "latches.txt"
+        self.case = {"pattern": [0x5A5A, 0x0001, 0x7FFF, 0x0000]}
+        self.nodes = measure.latch_nodes(words=len(self.case["pattern"]))
+
+    def tearDown(self):
+        self.folder.cleanup()
+
+    def write(self, flips=(), lines=None):
+        """The latch file of the case's pattern, with the listed (word, bit) read the other way."""
+        rows = ["node volts"]
+        for word, bit, node in self.nodes:
+            stored = (self.case["pattern"][word] >> bit) & 1
+            level = stored ^ ((word, bit) in flips)
+            rows.append(f"{node} {1.19 if level else 2.3e-05:.6E}")
+        self.path.write_text("\n".join(rows if lines is None else lines) + "\n")
+        return self.path
+
+    def flipped(self):
+        return measure.flipped_bits(measure.read_latches(self.path), self.case, VDD)
+
+    def test_pattern_read_back(self):
+        self.write()
+        self.assertEqual(self.flipped(), 0)
+
+    def test_flips_both_ways(self):
+        self.write(flips=[(0, 1)])
+        self.assertEqual(self.flipped(), 1)
+        self.write(flips=[(0, 0)])
+        self.assertEqual(self.flipped(), 1)
+        self.write(flips=[(0, 0), (1, 0), (3, 14)])
+        self.assertEqual(self.flipped(), 3)
+
+    def test_half_supply_splits(self):
+        lines = self.write().read_text().splitlines()
+        word, bit, node = self.nodes[-1]
+        self.assertEqual((self.case["pattern"][word] >> bit) & 1, 0)
+        self.write(lines=lines[:-1] + [f"{node} {0.55 * VDD}"])
+        self.assertEqual(self.flipped(), 1)
+        self.write(lines=lines[:-1] + [f"{node} {0.45 * VDD}"])
+        self.assertEqual(self.flipped(), 0)
+
+    def test_missing_file_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            measure.read_latches(self.path)
+
+    def test_garbled_line_fails(self):
+        lines = self.write().read_text().splitlines()
+        for garbled in ("xarr.xw0s1.xc0_d", "xarr.xw0s1.xc0_d zz", "xarr.xw0s1.xc0_d nan", "xarr.xw0s1.xc0_d 1.2 0"):
+            self.write(lines=[lines[0], garbled] + lines[2:])
+            with self.assertRaises(measure.MeasureError):
+                self.flipped()
+
+    def test_missing_header_fails(self):
+        lines = self.write().read_text().splitlines()
+        self.write(lines=lines[1:])
+        with self.assertRaises(measure.MeasureError):
+            measure.read_latches(self.path)
+
+    def test_missing_or_extra_latch_fails(self):
+        lines = self.write().read_text().splitlines()
+        for changed in (lines[:-1], lines + ["xarr.xw9s1.xc0_d 1.19"], lines + [lines[-1]]):
+            self.write(lines=changed)
+            with self.assertRaises(measure.MeasureError):
+                self.flipped()
+
+    def test_sleep_figures_from_the_command(self):
+        edges = [1, 2, 3, 7, 8, 9, 10]
+        columns = {"v(clk)": lambda time: clock_level(time, edges),
+                   "v(c_match_valid)": lambda time: VDD if 9.05 * TCLK <= time < 10.05 * TCLK else 0.0,
+                   "vdd_src": lambda time: VDD, "vddl_src": lambda time: 0.6,
+                   "i_vdd": lambda time: 1e-6, "i_vddl": lambda time: 0.0}
+        for word in range(measure.WORDS):
+            columns[f"v(c_match{word})"] = lambda time: 0.0
+        waves = build(columns, 11 * TCLK, Path(self.folder.name) / "waves.txt")
+        self.case.update({"clocked_edges": edges, "release_edge": 7, "asleep_window_periods": [4.0, 6.0],
+                          "searches": [{"edge": 7, "expected": 0, "latency": 5}]})
+        case = Path(self.folder.name) / "case.json"
+        case.write_text(json.dumps(self.case))
+        command = ["match", str(case), "--waves", str(waves), "--vdd", str(VDD), "--tclk", str(TCLK)]
+        self.write(flips=[(2, 7)])
+        output = io.StringIO()
+        with redirect_stdout(output):
+            self.assertEqual(measure.main(command), 0)
+        self.assertIn("flipped_bits = 1\n", output.getvalue())
+        self.path.unlink()
+        with redirect_stderr(io.StringIO()), redirect_stdout(io.StringIO()):
+            self.assertEqual(measure.main(command), 1)
+
+
 class CommandTest(unittest.TestCase):
     def test_missing_waves_exit_non_zero(self):
         with tempfile.TemporaryDirectory() as folder:

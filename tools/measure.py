@@ -9,6 +9,8 @@ import sys
 from bisect import bisect_left
 from pathlib import Path
 
+from cases import LATCH_FILE, latch_nodes
+
 WORDS = 16
 # time that the controller's registers need a sensed output to stay valid after its capturing edge
 CAPTURE_HOLD = 0.2e-9
@@ -172,6 +174,51 @@ def wake_cycles(case, latencies):
     raise MeasureError("no search is issued on the release edge")
 
 
+# stored bits
+
+def read_latches(path):
+    """Latch levels by node from the file that a deck writes with echo: a header, then a node and its
+    level a line."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"no latch file {path}")
+    lines = path.read_text().splitlines()
+    if not lines or lines[0].split() != ["node", "volts"]:
+        raise MeasureError(f"{path} has no header line 'node volts'")
+    levels = {}
+    for number, line in enumerate(lines[1:], start=2):
+        fields = line.split()
+        if len(fields) != 2:
+            raise MeasureError(f"{path}:{number}: {len(fields)} fields where a node and its level are expected")
+        try:
+            level = float(fields[1])
+        except ValueError as error:
+            raise MeasureError(f"{path}:{number}: {error}") from None
+        if not math.isfinite(level):
+            raise MeasureError(f"{path}:{number}: level {fields[1]}")
+        node = canonical(fields[0])
+        if node in levels:
+            raise MeasureError(f"{path}:{number}: {node} is listed twice")
+        levels[node] = level
+    return levels
+
+
+def flipped_bits(levels, case, vdd):
+    """Stored bits that the latches hold the other way from the case's pattern. Every latch of the
+    array must be listed, and nothing else."""
+    nodes = latch_nodes(words=len(case["pattern"]))
+    expected = {canonical(node) for _, _, node in nodes}
+    if missing := sorted(expected - levels.keys()):
+        raise MeasureError(f"{len(missing)} latches not read, first {missing[0]}")
+    if unknown := sorted(levels.keys() - expected):
+        raise MeasureError(f"{len(unknown)} nodes read that are no latch of the array, first {unknown[0]}")
+    flipped = 0
+    for word, bit, node in nodes:
+        stored = (case["pattern"][word] >> bit) & 1
+        flipped += (levels[canonical(node)] > vdd / 2) != stored
+    return flipped
+
+
 # sensed outputs
 
 def settle_and_hold(waves, case, vdd):
@@ -300,13 +347,14 @@ def sleep_current(waves, case, tclk):
 
 # command line
 
-def figures(kind, waves, case, vdd, tclk):
+def figures(kind, waves, case, vdd, tclk, latches=None):
     if kind == "match":
         wrong, checked, latencies = check_matches(waves, case, vdd)
         result = {"wrong_bits": wrong, "checked_bits": checked}
         if "release_edge" in case:
             result["wake_cycles"] = wake_cycles(case, latencies)
             result["sleep_current_ua"] = sleep_current(waves, case, tclk) * 1e6
+            result["flipped_bits"] = flipped_bits(read_latches(latches), case, vdd)
         return result
     if kind == "func":
         # The main-function run also gives the hold of the sensed outputs, so that it is held at every
@@ -333,6 +381,7 @@ def main(argv=None):
     parser.add_argument("kind", choices=["match", "func", "timing", "margin", "power", "ratio"])
     parser.add_argument("case", type=Path, help="expected results written by tools/cases.py")
     parser.add_argument("--waves", type=Path, help="default: $SIGNOFF_DIR/waves.txt")
+    parser.add_argument("--latches", type=Path, help=f"stored latch levels (default: {LATCH_FILE} beside the waves)")
     parser.add_argument("--vdd", type=float, help="default: $SIGNOFF_VDD")
     parser.add_argument("--tclk", type=float, default=None, help="clock period in s (default: from the waves)")
     arguments = parser.parse_args(argv)
@@ -357,7 +406,8 @@ def main(argv=None):
             if len(rises) < 2:
                 raise MeasureError("fewer than two clock edges")
             tclk = min(b - a for a, b in zip(rises, rises[1:]))
-        for name, value in figures(arguments.kind, waves, case, vdd, tclk).items():
+        latches = arguments.latches or waves_path.with_name(LATCH_FILE)
+        for name, value in figures(arguments.kind, waves, case, vdd, tclk, latches).items():
             print(f"{name} = {value:.6g}")
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)
