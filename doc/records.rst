@@ -2,7 +2,8 @@ Runs outside CI
 ===============
 
 These runs are kept out of CI because of their cost. Each is a make target, and its results,
-misses included, are kept here. All figures are from the schematic.
+misses included, are kept here. Figures are from the schematic unless a section says that they
+come from the drawn segment and receiver as extracted.
 
 Crossings
 ---------
@@ -128,6 +129,85 @@ with 30 pF) in the detector's current, a figure that no crossing row judges. The
 header (droop, off current, detector current, bit disturbance) are set at one corner each and were
 not held here; for the record, the droop with 15 pF reaches 10.1% at ff_hot_rc_worst, where the
 droop budget of 10% is not stated.
+
+Crossings on the drawn segment and receiver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The crossings were run again, whole, with the segment and the receiver simulated as extracted from
+their drawings, as the block configuration now does (``make crossings``, which ran ``signoff run
+benches/sweeps/crossings.toml`` at commit 3c08997 with the sweep's layout keys added, eight other
+simulations sharing the machine). Every functional row held at every crossing. Two budget rows are
+missed, both already missed on the drawings at the specification's corners and on the pending list:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst, drawn
+     - Worst before, schematic
+     - Corner
+   * - full-match margin at the sensing instant
+     - at least 100 mV
+     - 745 mV
+     - 771 mV
+     - ff_hot_lv
+   * - one-bit-miss margin at the sensing instant
+     - at least 100 mV
+     - 199 mV
+     - 188 mV
+     - ss_cold_rc_best
+   * - sensed output settled after the edge
+     - at most 7.8 ns
+     - 7.53 ns
+     - 6.76 ns
+     - ss_hot
+   * - sensed output hold
+     - at least 0.2 ns
+     - 0.38 ns
+     - 0.27 ns
+     - ff_hot_rc_worst
+   * - disabled output
+     - at most 120 mV
+     - 5.6 mV
+     - 2.2 mV
+     - ff_hot_rc_worst
+   * - global line fall
+     - at most 3 ns
+     - 0.97 ns
+     - 0.98 ns
+     - ss_hot
+   * - global line at the evaluate edge, supply 50 mV low
+     - at least 0.35 V
+     - 0.44 V
+     - 0.45 V
+     - ss_cold_rc_best
+   * - local line at 90% after the falling clock
+     - at most 1 ns
+     - 1.27 ns, missed
+     - 0.75 ns
+     - ss_hot
+   * - receiver current after resolving
+     - at most 0.1 uA
+     - 0.23 uA, missed
+     - 0.018 uA (ff_hot_rc_worst)
+     - ss_cold_rc_best
+   * - write bit line fall
+     - at most 2 ns
+     - 1.00 ns
+     - 0.655 ns (ss_cold_rc_best)
+     - ss_hot
+   * - header: inrush, t_wake, vddc at pgood, pgood while off
+     - at most 20 mA, 10 ns; at least 90%; at most 108 mV
+     - 10.1 mA, 7.36 ns, 97.9%, 0.63 mV
+     - as above
+     - ff_hot_rc_worst, ss_hot, ff_hot_rc_worst, ff_hot_rc_worst
+
+The receiver's resolve time and its current after resolving come from the 5 to 6 fF of wiring on
+its latch nodes and the 2.8 fF on the losing side's xb (design notes, "Receiver resolve time on the
+drawing" and "Receiver budgets missed on the drawing"). The crossings run the blocks without
+mismatch, so the wrong decisions that the block configuration finds with mismatch at ss_cold do not
+show here.
 
 Noise phase
 -----------

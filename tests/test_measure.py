@@ -247,19 +247,21 @@ class FuncTest(unittest.TestCase):
 
 
 class MarginTest(unittest.TestCase):
-    """A column of two words: word 0 holds key 0, word 1 holds key 1. Match lines fall linearly on a
-    miss, and each output falls when its line crosses the word's own trip point."""
+    """A column of two words: word 0 holds key 0, word 1 holds key 1. A missing match line falls
+    linearly from 5.5 ns into its cycle. The sampled clock step is read half a step early, so the
+    sensing instant is 8.475 ns into the cycle."""
 
     def setUp(self):
         self.folder = tempfile.TemporaryDirectory()
         self.path = Path(self.folder.name) / "waves.txt"
+        self.trips = Path(self.folder.name) / measure.TRIP_FILE
 
     def tearDown(self):
         self.folder.cleanup()
 
-    def waves(self, trips, match_level=1.15):
+    def waves(self, slope=0.3e9, match_level=1.15, falls=True):
         edges = [1, 2, 3]
-        # cycle 1 searches key 0, cycle 2 key 1; a missing line falls at 0.4 V/ns from 5.5 ns
+        # cycle 1 searches key 0, cycle 2 key 1
         missing = {0: 2, 1: 1}
 
         def line(word):
@@ -267,17 +269,20 @@ class MarginTest(unittest.TestCase):
                 cycle = int(time // TCLK)
                 phase = time - cycle * TCLK
                 if cycle == missing[word] and phase > 5.5e-9:
-                    return max(0.0, match_level - 0.4e9 * (phase - 5.5e-9))
+                    return max(0.0, match_level - slope * (phase - 5.5e-9))
                 return match_level
             return level
 
+        # high in evaluate, falling 7 ns into the cycle where its word misses
         def output(word):
             def level(time):
                 cycle = int(time // TCLK)
                 phase = time - cycle * TCLK
-                if cycle not in (1, 2) or phase < 5.0e-9:
+                if phase <= 5e-9:
                     return 0.0
-                return VDD if line(word)(time) > trips[word] else 0.0
+                if falls and cycle == missing[word] and phase > 7e-9:
+                    return 0.0
+                return VDD
             return level
 
         columns = {"v(clk)": lambda time: clock_level(time, edges)}
@@ -290,21 +295,68 @@ class MarginTest(unittest.TestCase):
     def case(self):
         return {"column": [0, 1], "keys": [0, 1], "edges": [1, 2]}
 
+    def write_trips(self, text):
+        self.trips.write_text(text)
+        return measure.read_trips(self.trips)
+
+    def margin(self, trips, **line):
+        text = "".join(f"{measure.TRIP_PREFIX}{word} = {level}\n" for word, level in trips.items())
+        return measure.sense_margin(self.waves(**line), self.case(), VDD, self.write_trips(text))
+
     def test_known_margin(self):
-        # at the sensing instant (8.5 ns) a missing line is at 1.15 - 0.4 * 3.0 = -0.05, clipped to 0
-        margin = measure.sense_margin(self.waves({0: 0.6, 1: 0.6}), self.case(), VDD)
-        self.assertAlmostEqual(margin, 0.55, delta=0.03)
+        # a missing line is at 1.15 - 0.3 * 2.975 = 0.2575 V when sensed, 0.3425 V under its trip point
+        self.assertAlmostEqual(self.margin({0: 0.6, 1: 0.6}), 0.3425, delta=0.002)
 
     def test_match_side_is_the_worst(self):
-        margin = measure.sense_margin(self.waves({0: 1.05, 1: 0.6}), self.case(), VDD)
-        self.assertAlmostEqual(margin, 0.10, delta=0.03)
-        margin = measure.sense_margin(self.waves({0: 0.6, 1: 1.05}), self.case(), VDD)
-        self.assertAlmostEqual(margin, 0.10, delta=0.03)
+        self.assertAlmostEqual(self.margin({0: 1.05, 1: 0.6}), 0.10, delta=0.002)
+        self.assertAlmostEqual(self.margin({0: 0.6, 1: 1.05}), 0.10, delta=0.002)
 
-    def test_word_without_a_miss_fails(self):
-        case = {"column": [0, 1], "keys": [0], "edges": [1]}
+    def test_miss_side_is_the_worst(self):
+        self.assertAlmostEqual(self.margin({0: 0.3, 1: 0.6}), 0.0425, delta=0.002)
+        self.assertAlmostEqual(self.margin({0: 0.6, 1: 0.3}), 0.0425, delta=0.002)
+
+    def test_line_across_its_trip_point_is_negative(self):
+        self.assertAlmostEqual(self.margin({0: 0.6, 1: 0.2}), -0.0575, delta=0.002)
+
+    def test_miss_whose_output_never_falls_fails(self):
+        text = "".join(f"{measure.TRIP_PREFIX}{word} = 0.6\n" for word in (0, 1))
         with self.assertRaises(measure.MeasureError):
-            measure.sense_margin(self.waves({0: 0.6, 1: 0.6}), case, VDD)
+            measure.sense_margin(self.waves(falls=False), self.case(), VDD, self.write_trips(text))
+
+    def test_word_without_a_trip_point_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            self.margin({0: 0.6})
+
+    def test_garbled_trip_points_fail(self):
+        for text in ["", "trip_v_0 = 0.6\ntrip_v_1 = \n", "trip_v_0 = 0.6\ntrip_v_1 0.6\n",
+                     "trip_v_0 = 0.6\ntrip_v_x = 0.6\n", "trip_v_0 = 0.6\ntrip_v_0 = 0.5\n",
+                     "trip_v_0 = 0.6\ntrip_v_1 = nan\n", "trip0 = 0.6\n"]:
+            with self.subTest(text=text), self.assertRaises(measure.MeasureError):
+                self.write_trips(text)
+
+    def test_command_reads_the_trip_points(self):
+        self.waves()
+        case = Path(self.folder.name) / "case.json"
+        case.write_text(json.dumps(self.case()))
+        command = ["margin", str(case), "--waves", str(self.path), "--vdd", str(VDD)]
+        self.trips.write_text("trip_v_0 = 0.6\ntrip_v_1 = 0.6\n")
+        output = io.StringIO()
+        with redirect_stdout(output):
+            self.assertEqual(measure.main(command), 0)
+        self.assertIn("margin_mv = 342.5\n", output.getvalue())
+
+    def test_command_without_trip_points_fails(self):
+        self.waves()
+        case = Path(self.folder.name) / "case.json"
+        case.write_text(json.dumps(self.case()))
+        command = ["margin", str(case), "--waves", str(self.path), "--vdd", str(VDD)]
+        for text in [None, "trip_v_0 = 0.6\ntrip_v_1 = garbled\n"]:
+            if text is None:
+                self.trips.unlink(missing_ok=True)
+            else:
+                self.trips.write_text(text)
+            with self.subTest(text=text), redirect_stderr(io.StringIO()), redirect_stdout(io.StringIO()):
+                self.assertEqual(measure.main(command), 1)
 
 
 class EnergyTest(unittest.TestCase):

@@ -14,6 +14,8 @@ from cases import LATCH_FILE, latch_nodes
 WORDS = 16
 # time that the controller's registers need a sensed output to stay valid after its capturing edge
 CAPTURE_HOLD = 0.2e-9
+TRIP_FILE = "trips.txt"
+TRIP_PREFIX = "trip_v_"
 
 
 class MeasureError(Exception):
@@ -262,38 +264,61 @@ def settle_and_hold(waves, case, vdd):
     return settle, hold
 
 
-def sense_margin(waves, case, vdd, sensing_before=1.5e-9):
-    """Least distance of a match line from its own sense amplifier's trip point at the sensing instant.
-    The trip point of a word is its match-line voltage when its output falls through half supply in a
-    cycle where that word misses by one bit."""
+def read_trips(path):
+    """{word: match-line voltage} of the sense-amplifier trip points that the margin bench writes."""
+    if path is None or not Path(path).is_file():
+        raise MeasureError(f"no trip-point file {path}")
+    path = Path(path)
+    trips = {}
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        if not line.strip():
+            continue
+        name, equals, value = line.partition("=")
+        name = name.strip()
+        word = name.removeprefix(TRIP_PREFIX)
+        if not equals or word == name or not word.isdigit():
+            raise MeasureError(f"{path}:{number}: not a line {TRIP_PREFIX}N = volts")
+        try:
+            level = float(value)
+        except ValueError:
+            raise MeasureError(f"{path}:{number}: no trip point in {value.strip()!r}") from None
+        if not math.isfinite(level):
+            raise MeasureError(f"{path}:{number}: trip point {level} of word {word}")
+        if int(word) in trips:
+            raise MeasureError(f"{path}:{number}: a second trip point of word {word}")
+        trips[int(word)] = level
+    if not trips:
+        raise MeasureError(f"{path} holds no trip point")
+    return trips
+
+
+def sense_margin(waves, case, vdd, trips, sensing_before=1.5e-9):
+    """Least distance of a match line from its own sense amplifier's static trip point at the sensing
+    instant, over the words that match or miss by one bit. A one-bit miss whose output never falls
+    through half supply in its evaluate phase fails outright."""
     time = column(waves, "time")
     rises, falls = clock_edges(waves, vdd)
     column_words, keys, edges = case["column"], case["keys"], case["edges"]
-    trips, cases = {}, []
+    margins, matched = [], False
     for key, edge in zip(keys, edges):
         start = rises[edge - 1]
-        evaluate = [fall for fall in falls if fall > start][0]
         capture = [rise for rise in rises if rise > start][0]
+        evaluate = [fall for fall in falls if fall > start][0]
         sensing = capture - sensing_before
         for word, stored in enumerate(column_words):
             distance = bin(stored ^ key).count("1")
             if distance > 1:
                 continue
-            line = column(waves, f"ml{word}")
-            output = column(waves, f"out{word}")
-            level = value_at(time, line, sensing)
+            if word not in trips:
+                raise MeasureError(f"word {word} is sensed but has no trip point")
             if distance == 1:
-                drops = [t for t in crossings(time, output, 0.5 * vdd, -1) if evaluate < t < capture]
-                if not drops:
+                output = column(waves, f"out{word}")
+                if not [t for t in crossings(time, output, 0.5 * vdd, -1) if evaluate < t < capture]:
                     raise MeasureError(f"word {word} missed key {key} by one bit but its output never fell")
-                trips.setdefault(word, value_at(time, line, drops[0]))
-            cases.append((word, distance, level))
-    margins = []
-    for word, distance, level in cases:
-        if word not in trips:
-            raise MeasureError(f"word {word} never missed by one bit, so its trip point is unknown")
-        margins.append(level - trips[word] if distance == 0 else trips[word] - level)
-    if not any(distance == 0 for _, distance, _ in cases):
+            level = value_at(time, column(waves, f"ml{word}"), sensing)
+            margins.append(level - trips[word] if distance == 0 else trips[word] - level)
+            matched = matched or distance == 0
+    if not matched:
         raise MeasureError("no full match was sensed")
     return min(margins)
 
@@ -347,7 +372,7 @@ def sleep_current(waves, case, tclk):
 
 # command line
 
-def figures(kind, waves, case, vdd, tclk, latches=None):
+def figures(kind, waves, case, vdd, tclk, latches=None, trips=None):
     if kind == "match":
         wrong, checked, latencies = check_matches(waves, case, vdd)
         result = {"wrong_bits": wrong, "checked_bits": checked}
@@ -367,7 +392,7 @@ def figures(kind, waves, case, vdd, tclk, latches=None):
         settle, hold = settle_and_hold(waves, case, vdd)
         return {"settle_margin_ns": settle * 1e9, "hold_ns": hold * 1e9, "hold_margin_ns": (hold - CAPTURE_HOLD) * 1e9}
     if kind == "margin":
-        return {"margin_mv": sense_margin(waves, case, vdd) * 1e3}
+        return {"margin_mv": sense_margin(waves, case, vdd, read_trips(trips)) * 1e3}
     if kind == "power":
         return {"power_mw": search_power(waves, case, vdd) * 1e3}
     if kind == "ratio":
@@ -382,6 +407,7 @@ def main(argv=None):
     parser.add_argument("case", type=Path, help="expected results written by tools/cases.py")
     parser.add_argument("--waves", type=Path, help="default: $SIGNOFF_DIR/waves.txt")
     parser.add_argument("--latches", type=Path, help=f"stored latch levels (default: {LATCH_FILE} beside the waves)")
+    parser.add_argument("--trips", type=Path, help=f"sense-amplifier trip points (default: {TRIP_FILE} beside the waves)")
     parser.add_argument("--vdd", type=float, help="default: $SIGNOFF_VDD")
     parser.add_argument("--tclk", type=float, default=None, help="clock period in s (default: from the waves)")
     arguments = parser.parse_args(argv)
@@ -407,7 +433,8 @@ def main(argv=None):
                 raise MeasureError("fewer than two clock edges")
             tclk = min(b - a for a, b in zip(rises, rises[1:]))
         latches = arguments.latches or waves_path.with_name(LATCH_FILE)
-        for name, value in figures(arguments.kind, waves, case, vdd, tclk, latches).items():
+        trips = arguments.trips or waves_path.with_name(TRIP_FILE)
+        for name, value in figures(arguments.kind, waves, case, vdd, tclk, latches, trips).items():
             print(f"{name} = {value:.6g}")
     except MeasureError as error:
         print(f"measure: {error}", file=sys.stderr)

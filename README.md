@@ -58,6 +58,7 @@ before the blocks were drawn.
 | energy_ratio_stretch | at most 45% | 44.1% (41.3%) | tt | ratio | CI |
 | sleep_current, both rails, data retained, controller on transistors from vddc's floor | at most 2 uA | 1.42 uA (1.39) | ff_hot | sleep | CI |
 | wake_cycles, sleep_retention | at most 5, 0 | 3, 0 of 48 at every corner | all five | sleep | CI |
+| sleep_stored_bits (own row): stored bits read wrong from their latches after sleep and the wake | 0 | 0 of 240 at every corner | all five | sleep | CI |
 | match_hold (own row): sensed output valid after its edge, less 0.2 ns | at least 0 ns | 0.44 ns (0.64 at tt, 0.96 at ss_cold) | ff_hot | func | CI |
 | logic_failures, logic_checks, logic_reset_unknowns | 0, at least 1000, 0 | met (0 failures of 59072 checks, 0 unknowns) | none (Icarus) | logic | CI |
 
@@ -69,8 +70,10 @@ receiver devices that it needed (design notes, "Drawn segment and receiver"). In
 configuration's CI run (`signoff/layout.toml`, SIGNOFF PASS), both drawn blocks are DRC and LVS
 clean, the drawn segment settles 7.41 ns after the edge at ss_cold (own row, at most 7.8 ns), the
 drawn receiver decides every case right at tt, ss_cold and ff_hot (own row), and the planted compare
-gate on the wrong local line fails LVS. The block configuration judges the schematics, whose segment
-no longer carries its wire estimates.
+gate on the wrong local line fails LVS. The block configuration judges the drawn segment and
+receiver as extracted, so eight of their block budgets (energy of both, the receiver's resolve time,
+its decisions with mismatch at ss_cold, its static current, leakage and input capacitance) are
+missed on the drawings and stand on the pending list with their figures.
 
 The controller is outside the power row. On transistors at tt, with each register group
 clock-gated, it draws 2.54 pJ a search (`ctrl_energy`, 24 back-to-back random searches, synthesised
