@@ -283,8 +283,10 @@ design now covers them.
      - The sensing margin is taken from a dynamic trip point, which overstates the full-match margin
        and understates the miss margin.
      - moderate
-     - Not repaired yet; on the pending list as ``static_trip_point``.
-     - none yet; a DC sweep of each margin sample's sense amplifier.
+     - After its transient, each margin sample sweeps the match lines of its measured words with
+       the sense amplifiers held in evaluate, in the same run and so with the same mismatch, and the
+       margin is measured from each amplifier's own static trip point.
+     - margin bench at tt and ss_cold, 20 samples each; the measurement's tests.
    * - 36
      - The retention row read three searches (48 match bits), so a bit flipped in sleep in a word
        that no search hits was never seen.
