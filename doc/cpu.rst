@@ -899,3 +899,26 @@ With these, the whole CI run would take up to about 281 + 50 (model_energy) + 15
 about 430 CPU-minutes in all: about 54 minutes on eight cores of this machine if the runs packed
 perfectly, so the budgets leave little room under the 60-minute aim, and none on a machine half as
 fast.
+
+With the repairs of the drawn-block review
+------------------------------------------
+
+The sleep bench now reads all 240 latches at the end of its run (their nodes saved), the block
+configuration simulates the drawn segment and receiver as extracted, and each margin sample sweeps
+its match lines in DC after its transient to find its sense amplifiers' static trip points. One
+``.ci/run`` on a clean clone of commit b53fed9, on the same machine, with nothing else running and
+an empty HOME: green, 51 min 8 s of wall time, 20765 s of user and 59 s of system time, 347
+CPU-minutes. Block configuration SIGNOFF OPEN (spec group 567 s), macro configuration SIGNOFF OPEN
+(17 of 22 spec items, spec group 3035 s), layout configuration SIGNOFF PASS (spec group 116 s).
+
+The wall time of the macro runs, summed by bench (the run of commit 143c318 in parentheses): func
+122.2 minutes (102.6), noise 69.3 (60.7), sleep 66.4 (58.7), margin 51.1 (26.6), timing 18.9 (15.4),
+power 12.1 (10.9), ratio 6.6 (5.9); the block configuration's runs 63.8 (48.2). The func, noise,
+power and ratio decks did not change and took the same Newton iterations to the unit (33356 for
+func at tt), but about 20% more seconds for them (1382 against 1151 s of transient for func at tt),
+so the machine ran slower in this run. What the changes themselves cost: the margin's DC sweep in
+1 mV steps about doubles a sample's run (about 25 minutes over the 40 samples), the extracted
+blocks and the slower machine together add 16 minutes to the block configuration's runs, and the
+sleep bench's saved latch nodes little. The sweep's step is finer than the margin needs, so a coarser sweep is the next cut there.
+The run ended again with the sleep bench, whose ss_cold, sf_cold and fs_hot runs started 37
+minutes in, after noise, power and ratio.

@@ -167,6 +167,19 @@ Trip point near ground
    (1 um pmos over 0.15 um nmos), the output's miss pull-down is 1 um and the stacks are 0.2 um,
    which puts the trip point between 190 mV and 420 mV.
 
+Sensing margin from the dynamic trip point
+   The margin bench first took each word's trip point from its own one-bit miss: the match line's
+   level when the output fell through half supply (about 211 mV at ss_cold). The sense path's delay
+   pulls that level well below the inverter's static threshold, so the full-match margin was
+   overstated and the miss margin understated. Each margin sample now sweeps the six measured match
+   lines after its transient, with the column held in evaluate (clock low, enables high) and the
+   probe tied on through 1 ohm in place of 1e15 ohm, so the sweep sees the same mismatch sample. The
+   static trip points lie between 0.55 and 0.62 V at ss_cold and between 0.65 and 0.72 V at tt. The
+   least margin over the 20 samples is now on the full-match side, 461 mV at ss_cold and 485 mV at
+   tt (215 and 367 mV from the dynamic trip point), with the one-bit misses at least 546 and 653 mV
+   below their trip points, in the CI run of commit b53fed9. The sweep's 1 mV steps about double a
+   sample's run, about 25 minutes over the 40 samples (bench costs).
+
 Keeper too strong
    At 0.15/0.13 um the keeper carried up to half a miss stack's current at mid-rail. It is now
    0.15/0.5 um, which still holds a full match and leaves a ten times wider keeper unable to let a

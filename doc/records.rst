@@ -254,3 +254,9 @@ the state before the preload change; the final CI run holds it again at every co
 phase showed a wrong bit at either corner, so no phase is worse by this figure, and CI keeps the
 evaluate edge. The three ff_hot runs took 5828 CPU-seconds together while the machine was fully
 loaded.
+
+The sweep was run again, whole, on the drawn segment and receiver as extracted and with the noise
+bench's trapezoidal integration (``make noise-phases`` at commit 3c08997, all eight runs at once
+beside the crossings): 0 wrong bits of 384 at each of the four phases at ss_cold and at ff_hot.
+Again no phase is worse by this figure, so the CI bench keeps the evaluate edge (0.5). The spec
+group took 1052 s of wall time.

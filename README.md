@@ -39,19 +39,21 @@ wire loads; signoff's tables call these rows "schematic", because those other bl
 layout. In the func, timing, margin, noise, power and ratio benches the controller runs as RTL in
 ngspice's d_cosim (Verilator); in the sleep bench both controller halves run as synthesised kit
 cells on transistors with the header. Figures marked CI come from the `signoff run
-signoff/cam.toml` of one `.ci/run` on a clean clone of commit 143c318 (later commits change only
-documentation and an own row of the pending list); every figure equals that of the baseline run of
-commit fdc8773 on the same machine except search_power and energy_ratio, which the power and ratio decks' trapezoidal integration moved by -0.70% and -0.96%
-("Bench costs"); the figures in parentheses are the schematic ones of the CI run of commit f16895b,
-before the blocks were drawn.
+signoff/cam.toml` of one `.ci/run` on a clean clone of commit b53fed9 (later commits change only
+documentation and own rows of the pending list). Against the run of commit fdc8773, search_power
+and energy_ratio moved by -0.70% and -0.96% with the power and ratio decks' trapezoidal integration
+("Bench costs"), and the sensing margin is now measured from each sample's static trip point (design
+notes, "Sensing margin from the dynamic trip point"); every other figure is unchanged. The figures
+in parentheses are the schematic ones of the CI run of commit f16895b, before the blocks were drawn,
+on the dynamic trip point.
 
 | Row | Limit | Figure | Corner | Bench | Run |
 |---|---|---|---|---|---|
 | func_typical, func_corners: wrong match bits after writing and searching | 0 | 0 of 256 at every corner | all five | func | CI |
 | settle_margin: sensed output settled before its capturing edge, 100 MHz | at least 1.5 ns | 2.46 ns (3.59) | ss_cold | timing | CI |
 | settle_margin_150mhz (stretch) | at least 1.5 ns | 0.76 ns, missed (1.92) | ss_cold | timing | CI |
-| sense_margin: match line from the trip point at the sensing instant, 20 samples | at least 100 mV | 215 mV (221) | ss_cold | margin | CI |
-| sense_margin, 20 samples | at least 100 mV | 367 mV (364) | tt | margin | CI |
+| sense_margin: match line from its sense amplifier's static trip point at the sensing instant, 20 samples | at least 100 mV | 461 mV (221) | ss_cold | margin | CI |
+| sense_margin, 20 samples | at least 100 mV | 485 mV (364) | tt | margin | CI |
 | noise_wrong_bits: 24 searches with 100 mV of supply noise | 0 | 0 of 384 at every corner | all five | noise | CI |
 | search_power: random keys against random data | at most 0.4 mW | 0.326 mW (0.140) | tt | power | CI |
 | energy_ratio: key missing every word in segment one, plain against forced | at most 60% | 44.1% (41.3%) | tt | ratio | CI |
