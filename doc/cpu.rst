@@ -919,6 +919,10 @@ func at tt), but about 20% more seconds for them (1382 against 1151 s of transie
 so the machine ran slower in this run. What the changes themselves cost: the margin's DC sweep in
 1 mV steps about doubles a sample's run (about 25 minutes over the 40 samples), the extracted
 blocks and the slower machine together add 16 minutes to the block configuration's runs, and the
-sleep bench's saved latch nodes little. The sweep's step is finer than the margin needs, so a coarser sweep is the next cut there.
+sleep bench's saved latch nodes little. The sweep's step was finer than the margin needs: with 5 mV steps, the first two samples at
+ss_cold and at tt (``signoff sim signoff/cam.toml margin --corner CORNER --samples 2``) gave trip
+points within 1.6 mV of the 1 mV sweep's and margins within 1.0 mV (498.355 against 497.339 and
+483.502 against 482.723 mV at ss_cold, 515.414 against 515.47 and 503.208 against 503.809 mV at
+tt), so the deck now sweeps in 5 mV steps.
 The run ended again with the sleep bench, whose ss_cold, sf_cold and fs_hot runs started 37
 minutes in, after noise, power and ratio.

@@ -177,8 +177,9 @@ Sensing margin from the dynamic trip point
    static trip points lie between 0.55 and 0.62 V at ss_cold and between 0.65 and 0.72 V at tt. The
    least margin over the 20 samples is now on the full-match side, 461 mV at ss_cold and 485 mV at
    tt (215 and 367 mV from the dynamic trip point), with the one-bit misses at least 546 and 653 mV
-   below their trip points, in the CI run of commit b53fed9. The sweep's 1 mV steps about double a
-   sample's run, about 25 minutes over the 40 samples (bench costs).
+   below their trip points, in the CI run of commit b53fed9. That run swept in 1 mV steps, which
+   about doubled a sample's run; the deck now sweeps in 5 mV steps, which moved the first two
+   samples' margins by at most 1.0 mV (bench costs).
 
 Keeper too strong
    At 0.15/0.13 um the keeper carried up to half a miss stack's current at mid-rail. It is now

@@ -39,8 +39,9 @@ wire loads; signoff's tables call these rows "schematic", because those other bl
 layout. In the func, timing, margin, noise, power and ratio benches the controller runs as RTL in
 ngspice's d_cosim (Verilator); in the sleep bench both controller halves run as synthesised kit
 cells on transistors with the header. Figures marked CI come from the `signoff run
-signoff/cam.toml` of one `.ci/run` on a clean clone of commit b53fed9 (later commits change only
-documentation and own rows of the pending list). Against the run of commit fdc8773, search_power
+signoff/cam.toml` of one `.ci/run` on a clean clone of commit b53fed9 (later commits change
+documentation, own rows of the pending list, and the margin bench's trip-point sweep from 1 mV to
+5 mV steps, which moved the first two samples' margins at tt and ss_cold by at most 1.0 mV). Against the run of commit fdc8773, search_power
 and energy_ratio moved by -0.70% and -0.96% with the power and ratio decks' trapezoidal integration
 ("Bench costs"), and the sensing margin is now measured from each sample's static trip point (design
 notes, "Sensing margin from the dynamic trip point"); every other figure is unchanged. The figures
