@@ -926,3 +926,12 @@ points within 1.6 mV of the 1 mV sweep's and margins within 1.0 mV (498.355 agai
 tt), so the deck now sweeps in 5 mV steps.
 The run ended again with the sleep bench, whose ss_cold, sf_cold and fs_hot runs started 37
 minutes in, after noise, power and ratio.
+
+A last ``.ci/run`` on a clean clone of commit 66102f1 (the sweep in 5 mV steps), on the same
+machine, with nothing else running and an empty HOME: green, 46 min 11 s of wall time, 19677 s of
+user and 56 s of system time, 329 CPU-minutes. Block configuration SIGNOFF OPEN (spec group 619 s),
+macro configuration SIGNOFF OPEN (17 of 22 spec items, spec group 2738 s), layout configuration
+SIGNOFF PASS (spec group 114 s). Every figure but the margin samples equals that of the run of
+commit b53fed9; the least margins are 461.331 mV at ss_cold and 484.46 mV at tt (461.22 and 485.06
+with 1 mV steps). The margin's runs took 39.8 minutes in all (51.1 with 1 mV steps), func 126.9,
+noise 64.0, sleep 60.0, timing 20.7, power 11.1, ratio 6.0, and the block configuration's runs 69.0.

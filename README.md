@@ -39,9 +39,8 @@ wire loads; signoff's tables call these rows "schematic", because those other bl
 layout. In the func, timing, margin, noise, power and ratio benches the controller runs as RTL in
 ngspice's d_cosim (Verilator); in the sleep bench both controller halves run as synthesised kit
 cells on transistors with the header. Figures marked CI come from the `signoff run
-signoff/cam.toml` of one `.ci/run` on a clean clone of commit b53fed9 (later commits change
-documentation, own rows of the pending list, and the margin bench's trip-point sweep from 1 mV to
-5 mV steps, which moved the first two samples' margins at tt and ss_cold by at most 1.0 mV). Against the run of commit fdc8773, search_power
+signoff/cam.toml` of one `.ci/run` on a clean clone of commit 66102f1 (later commits change only
+documentation). Against the run of commit fdc8773, search_power
 and energy_ratio moved by -0.70% and -0.96% with the power and ratio decks' trapezoidal integration
 ("Bench costs"), and the sensing margin is now measured from each sample's static trip point (design
 notes, "Sensing margin from the dynamic trip point"); every other figure is unchanged. The figures
@@ -54,7 +53,7 @@ on the dynamic trip point.
 | settle_margin: sensed output settled before its capturing edge, 100 MHz | at least 1.5 ns | 2.46 ns (3.59) | ss_cold | timing | CI |
 | settle_margin_150mhz (stretch) | at least 1.5 ns | 0.76 ns, missed (1.92) | ss_cold | timing | CI |
 | sense_margin: match line from its sense amplifier's static trip point at the sensing instant, 20 samples | at least 100 mV | 461 mV (221) | ss_cold | margin | CI |
-| sense_margin, 20 samples | at least 100 mV | 485 mV (364) | tt | margin | CI |
+| sense_margin, 20 samples | at least 100 mV | 484 mV (364) | tt | margin | CI |
 | noise_wrong_bits: 24 searches with 100 mV of supply noise | 0 | 0 of 384 at every corner | all five | noise | CI |
 | search_power: random keys against random data | at most 0.4 mW | 0.326 mW (0.140) | tt | power | CI |
 | energy_ratio: key missing every word in segment one, plain against forced | at most 60% | 44.1% (41.3%) | tt | ratio | CI |
