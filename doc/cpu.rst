@@ -845,9 +845,11 @@ tools/sim_cost.py report build/signoff/cam/spec/*/*/run.log``):
 Each macro run also spends 14 to 39 s on its netlist and 9 to 76 s outside the transient, on its
 operating point (in the sleep bench, whose controller is on transistors, 27 to 29 s and 35 to 68 s).
 
-The wall time is under 60 minutes on this machine, in both runs. The CPU-minutes are not at 60% of
-the baseline's: the kept changes take 19 CPU-minutes (6%) off, where 120 were asked. What still holds
-the time:
+The wall time is under 60 minutes on this machine, in both runs, but not on the slower machine
+that the aim is set for: the earlier machine ran the baseline in 96 minutes, and the kept changes
+take only 6% of the CPU off, so this state would take about 90 minutes there, under the 120-minute
+hard limit and well over 60. The CPU-minutes are not at 60% of the baseline's either: the kept
+changes take 19 CPU-minutes off, where 120 were asked. What still holds the time:
 
 - func, 31% of the runs' wall time in the three configurations: five corners of 416 ns of the whole macro at gear, every one needed for the
   match_hold row and the wrong bits. Its hold moves by more than 10 ps under trapezoidal integration
@@ -935,3 +937,8 @@ SIGNOFF PASS (spec group 114 s). Every figure but the margin samples equals that
 commit b53fed9; the least margins are 461.331 mV at ss_cold and 484.46 mV at tt (461.22 and 485.06
 with 1 mV steps). The margin's runs took 39.8 minutes in all (51.1 with 1 mV steps), func 126.9,
 noise 64.0, sleep 60.0, timing 20.7, power 11.1, ratio 6.0, and the block configuration's runs 69.0.
+
+Neither aim is met by the state of commit 66102f1. Its 46-minute run here would take about 90
+minutes on a machine half as fast, such as the earlier one, and its 329 CPU-minutes are above the
+baseline's 300, because the repairs added the margin's DC sweep, the extracted blocks in the block
+configuration and the 240 latches read after sleep, beside the machine's own variation.

@@ -81,6 +81,23 @@ Step profile stopping in the func bench
    cause inside ngspice was not looked into. The profile of func now steps through two searches
    (240 to 260 ns), where both corners ran through.
 
+Segment bench on the flat extraction
+   With the block configuration on the drawn segment, ``blk_segment`` stopped on "unknown subckt"
+   for its two stand-alone leakage instances, a cell and a sense amplifier, which had taken their
+   subcircuits from the segment's schematic files, while the extracted segment is flat. Both are
+   now listed as schematic cells, so the cell and sense leakage rows still judge the schematics. A
+   drawn segment in the same state on its own rail gives their sum for comparison: 11.65 nA at
+   ff_hot against 11.84 nA from the schematics.
+
+Array preload by schematic names
+   Written with schematic names (``xarr.xw0s1.xc0.d``), the array's latch preloads found no node in
+   the runs on the extracted segment, because signoff renames a segment's names onto its extraction
+   only where the segment is an instance of the deck itself, not inside the ``cam_array``
+   subcircuit, and ngspice's warning on the missing node fails the run. The array keeps the extracted
+   names, so a macro bench run with ``--schematic`` still stops on ".ic syntax error" (on the pending
+   list as a limit of signoff). The margin column's segments are the deck's own instances, and its
+   preload now takes the schematic names with unchanged margins.
+
 Margin column failing its operating point at ss_cold
    The segment column of the margin bench had its receivers enabled from time zero, so the
    operating point started them in evaluation at their metastable point, and with mismatch at

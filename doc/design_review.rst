@@ -247,7 +247,8 @@ design now covers them.
      - Every macro deck prints its counts; each bench stops at its last measurement; trapezoidal
        integration in the noise, power and ratio decks; budgets for the model and flow benches.
        On one machine the CI run went from 300 to 281 CPU-minutes (41 to 39 minutes of wall time)
-       against the aim of 60%, which stays open (``ci_cost`` on the pending list): every setting
+       against the aim of 60%; on a machine half as fast it would still take about 80 minutes, so
+       both aims stay open (``ci_cost`` on the pending list): every setting
        that cut the time step's cost further moved a time or a margin beyond the rounding, or
        stopped a run. signoff starts runs in the order of the locked rows, so the benches can't be
        listed longest first.
