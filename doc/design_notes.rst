@@ -90,10 +90,10 @@ Segment bench on the flat extraction
    ff_hot against 11.84 nA from the schematics.
 
 Array preload by schematic names
-   Written with schematic names (``xarr.xw0s1.xc0.d``), the array's latch preloads found no node in
+   Written with schematic names (``xarr.xw0s1.xc0.d``), the array's latch preloads name no node of
    the runs on the extracted segment, because signoff renames a segment's names onto its extraction
    only where the segment is an instance of the deck itself, not inside the ``cam_array``
-   subcircuit, and ngspice's warning on the missing node fails the run. The array keeps the extracted
+   subcircuit (a timing deck prepared with them kept all 240 names unchanged). The array keeps the extracted
    names, so a macro bench run with ``--schematic`` still stops on ".ic syntax error" (on the pending
    list as a limit of signoff). The margin column's segments are the deck's own instances, and its
    preload now takes the schematic names with unchanged margins.

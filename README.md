@@ -40,7 +40,7 @@ layout. In the func, timing, margin, noise, power and ratio benches the controll
 ngspice's d_cosim (Verilator); in the sleep bench both controller halves run as synthesised kit
 cells on transistors with the header. Figures marked CI come from the `signoff run
 signoff/cam.toml` of one `.ci/run` on a clean clone of commit 66102f1 (later commits change only
-documentation). Against the run of commit fdc8773, search_power
+documentation and the reasons on the pending list). Against the run of commit fdc8773, search_power
 and energy_ratio moved by -0.70% and -0.96% with the power and ratio decks' trapezoidal integration
 ("Bench costs"), and the sensing margin is now measured from each sample's static trip point (design
 notes, "Sensing margin from the dynamic trip point"); every other figure is unchanged. The figures
