@@ -942,3 +942,9 @@ Neither aim is met by the state of commit 66102f1. Its 46-minute run here would 
 minutes on a machine half as fast, such as the earlier one, and its 329 CPU-minutes are above the
 baseline's 300, because the repairs added the margin's DC sweep, the extracted blocks in the block
 configuration and the 240 latches read after sleep, beside the machine's own variation.
+
+One more ``.ci/run`` on a clean clone of commit 16e810c (documentation and pending reasons only since
+66102f1), on the same machine with nothing else running: green, 41 min 28 s of wall time, 17633 s of
+user and 51 s of system time, 295 CPU-minutes, with every figure of the three configurations equal
+to the run of 66102f1 (block spec group 522 s, macro 2460 s, layout 116 s). The same state took 329
+CPU-minutes and 46 minutes an hour earlier, which is the size of this machine's own variation.
