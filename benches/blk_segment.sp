@@ -36,7 +36,36 @@ xwd2 d2 wen bl2 blb2 vdd 0 write_driver
 xwd3 d3 wen bl3 blb3 vdd 0 write_driver
 xwd4 d4 wen bl4 blb4 vdd 0 write_driver
 
-* clocks, enables, local lines, the four words and the column's load
+* clocks and enables
+.include $ROOT/benches/segment_clocks.inc
+
+* local search lines, key 10110 searched from the edges at 25 and 35 ns
+* lines are low in the high half and carry the key from 0.8 ns after the falling edge, which puts
+* them at 90% near 6.0 ns at ss_cold, the latest the receivers are allowed
+vl0 lsl0_in 0 pwl(0 0 30.8n 0 30.9n {vdd} 35n {vdd} 35.1n 0 40.8n 0 40.9n {vdd} 45n {vdd} 45.1n 0)
+vl1 lsl1_in 0 pwl(0 0)
+* bit 2, which word 1 misses, comes 1.4 ns late in the second search. Then out1 rises fully
+* before the miss turns it over, which gives a clean trip point.
+vl2 lsl2_in 0 pwl(0 0 30.8n 0 30.9n {vdd} 35n {vdd} 35.1n 0 42.2n 0 42.3n {vdd} 45n {vdd} 45.1n 0)
+vl3 lsl3_in 0 pwl(0 0 30.8n 0 30.9n {vdd} 35n {vdd} 35.1n 0 40.8n 0 40.9n {vdd} 45n {vdd} 45.1n 0)
+vl4 lsl4_in 0 pwl(0 0)
+vlb0 lslb0_in 0 pwl(0 0)
+vlb1 lslb1_in 0 pwl(0 0 30.8n 0 30.9n {vdd} 35n {vdd} 35.1n 0 40.8n 0 40.9n {vdd} 45n {vdd} 45.1n 0)
+vlb2 lslb2_in 0 pwl(0 0)
+vlb3 lslb3_in 0 pwl(0 0)
+vlb4 lslb4_in 0 pwl(0 0 30.8n 0 30.9n {vdd} 35n {vdd} 35.1n 0 40.8n 0 40.9n {vdd} 45n {vdd} 45.1n 0)
+xbl0 lsl0 lsl0_in vdd 0 sg13g2_buf_4
+xbl1 lsl1 lsl1_in vdd 0 sg13g2_buf_4
+xbl2 lsl2 lsl2_in vdd 0 sg13g2_buf_4
+xbl3 lsl3 lsl3_in vdd 0 sg13g2_buf_4
+xbl4 lsl4 lsl4_in vdd 0 sg13g2_buf_4
+xblb0 lslb0 lslb0_in vdd 0 sg13g2_buf_4
+xblb1 lslb1 lslb1_in vdd 0 sg13g2_buf_4
+xblb2 lslb2 lslb2_in vdd 0 sg13g2_buf_4
+xblb3 lslb3 lslb3_in vdd 0 sg13g2_buf_4
+xblb4 lslb4 lslb4_in vdd 0 sg13g2_buf_4
+
+* the four words and the column's load
 .include $ROOT/benches/segment_column.inc
 
 * word 1's supply, through an ammeter for the miss energy
@@ -79,7 +108,7 @@ xquiet vquiet vquiet vquiet vquiet vquiet vquiet vquiet vquiet vquiet vquiet 0 0
 + v(xquiet.xc4.d)=0 v(xquiet.xc4.db)=1
 
 .save v(vsrc) v(clk) v(lsl0) v(out0) v(out1) v(out2) v(out3)
-+ v(xseg0.ml) v(xseg1.ml) v(xseg2.ml) v(xseg3.ml) i(vm1) i(vsupc) i(vsups) i(vsupq)
++ v(xseg0.ml) v(xseg1.ml) v(xseg2.ml) v(xseg3.ml) v(xseg1.xsa.sensed) i(vm1) i(vsupc) i(vsups) i(vsupq)
 + v(xseg0.xc0.d) v(xseg0.xc1.d) v(xseg0.xc2.d) v(xseg0.xc3.d) v(xseg0.xc4.d)
 + v(xseg1.xc0.d) v(xseg1.xc1.d) v(xseg1.xc2.d) v(xseg1.xc3.d) v(xseg1.xc4.d)
 + v(xseg2.xc0.d) v(xseg2.xc1.d) v(xseg2.xc2.d) v(xseg2.xc3.d) v(xseg2.xc4.d)
@@ -88,7 +117,8 @@ xquiet vquiet vquiet vquiet vquiet vquiet vquiet vquiet vquiet vquiet vquiet 0 0
 .control
 define least(a, b) (a + b - abs(a - b))/2
 define most(a, b) (a + b + abs(a - b))/2
-tran 100p 46.5n
+* the buffered output's hold after the last edge needs 1.5 ns
+tran 100p 48n
 
 * every meas goes to /dev/null, because its own printout would read as a figure
 meas tran vnom find v(vsrc) at=1n > /dev/null
@@ -111,14 +141,14 @@ foreach edge $&edge_b $&edge_c
   let sense_errors = sense_errors + (out_capture2 gt vhalf) + (out_capture3 gt vhalf)
 end
 
-* trip point: ml of word 1 where out1 falls through vdd/2 in the second search
+* trip point: ml of word 1 where the NOR stage's sensed falls through vdd/2 in the second search
 * a miss that never turns out over leaves it, and every figure built on it, unset
 let t_late_miss = edge_b + 7n
 let t_capture = edge_c - 0.1n
 let sensed = 0
 meas tran out_late find v(out1) at=$&t_capture > /dev/null
 if out_late lt vhalf
-  meas tran trip_time when v(out1)=$&vhalf fall=1 from=$&t_late_miss > /dev/null
+  meas tran trip_time when v(xseg1.xsa.sensed)=$&vhalf fall=1 from=$&t_late_miss > /dev/null
   meas tran trip find v(xseg1.ml) at=$&trip_time > /dev/null
   let sensed = 1
 end
@@ -146,12 +176,23 @@ meas tran ml_early2 find v(xseg2.ml) at=$&t_precharged > /dev/null
 let precharge = least(ml_early0, least(ml_early1, ml_early2))/vnom
 meas tran local_up when v(lsl0)=$&vhigh rise=1 from=$&t_eval > /dev/null
 meas tran settle0 when v(out0)=$&vhigh cross=last from=$&t_eval to=$&t_capture > /dev/null
-meas tran settle2 when v(out2)=$&vlow cross=last from=$&t_eval to=$&t_capture > /dev/null
+* a missing output that never leaves the low band has settled when evaluation starts
+meas tran peak2 max v(out2) from=$&t_eval to=$&t_capture > /dev/null
+if peak2 > vlow
+  meas tran settle2 when v(out2)=$&vlow cross=last from=$&t_eval to=$&t_capture > /dev/null
+else
+  let settle2 = t_eval
+end
 let settle = most(settle0, settle2)
 if sensed
   let miss_level = trip - 0.1
   meas tran miss_time when v(xseg1.ml)=$&miss_level fall=1 from=$&t_eval > /dev/null
-  meas tran settle1 when v(out1)=$&vlow cross=last from=$&t_eval to=$&t_capture > /dev/null
+  meas tran peak1 max v(out1) from=$&t_eval to=$&t_capture > /dev/null
+  if peak1 > vlow
+    meas tran settle1 when v(out1)=$&vlow cross=last from=$&t_eval to=$&t_capture > /dev/null
+  else
+    let settle1 = t_eval
+  end
   let settle = most(settle, settle1)
 end
 

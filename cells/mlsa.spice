@@ -27,16 +27,26 @@ xkeep ml mlb vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.9
 xps mlb ml vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
 xns mlb ml vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
-* output, out = nor(mlb, pre, enb)
+* sense output, sensed = nor(mlb, pre, enb)
 * enb in the pull-up keeps a disabled word quiet and stacks two off pmos in sleep
-* narrow pull-up: out of a miss turns over before it has fully risen, and a match still settles by 6.8 ns at ss_cold
-xpo1 o1 enb vdd vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* narrow pull-up: sensed of a miss turns over before it has fully risen
+xpo1 o1 enb vdd vdd sg13_lv_pmos w=0.3u l=0.3u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
 xpo2 o2 pre o1 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-xpo3 out mlb o2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
-* en only falls in the high half, when pre has already pulled out low
-xno1 out enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* long pull-down from pre keeps out valid a little longer after the capturing edge (hold)
-xno2 out pre vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* the miss path pulls out down hard to keep the sensing delay short
-xno3 out mlb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xpo3 sensed mlb o2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1.28u ps=1.28u
+* en only falls in the high half, when pre has already pulled sensed low
+xno1 sensed enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* long pull-down from pre keeps sensed valid a little longer after the capturing edge (hold)
+xno2 sensed pre vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* the miss path pulls sensed down hard to keep the sensing delay short
+xno3 sensed mlb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+
+* output buffer
+* The route to the controller's register is about 21 fF for segment one, too much for the NOR's
+* three stacked 0.3u pmos (a hit settled 4.5 ns after the falling edge at ss_cold). The first
+* inverter trips high, so the short rise of sensed on a miss of more than one bit mostly stops there.
+xbp sensedb sensed vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
+xbn sensedb sensed vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* the pull-up is off in sleep, so it is drawn at l=0.2u
+xop out sensedb vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+xon out sensedb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
 .ends mlsa

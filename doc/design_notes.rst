@@ -247,15 +247,119 @@ stacks, the pmos strips with their gates contacted below them, and an nwell tie 
 rail. Every terminal runs straight to its net's track, nmos terminals on metal-1 and pmos terminals
 on metal-3, so no two straps of one layer cross; inverter pairs share one poly line across the
 channel. The cell is 6.42 by 8.54 um (54.8 um2, 3.7 times the plan's 15 um2), and the segment of
-five cells and the sense amplifier is 43.36 by 8.54 um. The receiver is 27.0 by 11.46 um. The
-array of 48 segments would then take 130 by 137 um (17,800 um2); with 15 receivers (4,700 um2),
-the decoupling (5,400 um2) and the controller (about 7,900 um2 of kit cells), and without the 30
-drivers, which are not drawn, the macro projects to about 35,800 um2, twice the 17,000 um2 of the
-flip-flop filter that it replaces. A cell in the plan's area needs a
+five cells and the sense amplifier with its output buffer is 46.42 by 8.54 um (43.36 um before the
+buffer). The receiver is 27.0 by 11.46 um. The array of 48 segments then takes 139 by 137 um
+(19,000 um2); with 15 receivers (4,700 um2), the decoupling (5,400 um2) and the controller (about
+7,900 um2 of kit cells), and without the 30 drivers, which are not drawn, the macro projects to
+about 37,000 um2, twice the 17,000 um2 of the flip-flop filter that it replaces. A cell in the plan's area needs a
 hand-drawn bit with shared diffusion and a second nmos row, which is later work. The figures in
 these notes come from the block benches (``blk_segment``, ``blk_receiver``) run at ss_cold on the
 extracted netlists with ``signoff sim`` while the layout configuration listed them, unless they say
 otherwise; the configuration now runs the drawn-block benches ``lay_segment`` and ``lay_receiver``.
+
+Floorplan and wire estimates
+   The three segment columns sit side by side, word 0 at the bottom, so the array is 139.3 by
+   136.6 um with the drawn segment of 46.42 by 8.54 um. Above each column its five receivers are
+   stacked (57.3 um), with the five write drivers beside them and the column's precharge gate at
+   the foot of the stack. The controller sits east of the array, 2 um away, with the search-line
+   drivers, the array clock gate and the ORs of the receiver enables at its north-west corner; its
+   cells that face the array are taken to be 10 um inside its edge. Each net between blocks gets
+   the rectilinear length of its route at 0.2 fF/um, as a grounded capacitor that
+   ``tools/gen_netlists.py`` writes into ``cam_array`` and the margin column (``wire_lengths``).
+   Their resistance is left out.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Net
+        - Route
+        - Length (um)
+        - Load (fF)
+      * - m1, m2, m3
+        - along the word's row to the controller
+        - 106, 59, 13
+        - 21.2, 11.9, 2.6
+      * - en2, en3
+        - from the controller to the word's sense amplifier
+        - 70, 23
+        - 14.0, 4.7
+      * - en1
+        - along the array's top to column one and down it
+        - 254
+        - 50.7
+      * - pre1 to pre3
+        - down each column
+        - 137
+        - 27.5
+      * - rxen1, rxen2, rxen3
+        - up the stack, from the controller for rxen2 and rxen3
+        - 57, 149, 102
+        - 11.5, 29.7, 20.4
+      * - aclk
+        - along the feet of the stacks and up each
+        - 310
+        - 61.9
+      * - key, drven, run
+        - to the driver bank and the clock gate
+        - 39, 77, 10
+        - 7.7, 15.5, 2.0
+      * - gsl, gslb
+        - beyond the 100 um that the driver carries
+        - 0 to 71
+        - 0 to 14.1
+      * - lsl, lslb, bl, blb
+        - from the receiver or write driver to the column's line
+        - 15 to 68
+        - 3.0 to 13.6
+      * - wl
+        - from the controller and over each sense amplifier
+        - 55
+        - 11.0
+      * - wdata, wen, iso
+        - to the write drivers and the input clamps
+        - 29 to 168, 288, 310
+        - 5.8 to 33.6, 57.6, 62.0
+
+Match output too slow with its route
+   With the routes added, a hit in segment one settled 0.54 ns before its capturing edge at
+   ss_cold against the 1.5 ns row (2.46 ns without them), because its three stacked 0.3 um pmos
+   charged 21 fF of route (``signoff sim signoff/cam.toml timing --corner ss_cold``, drawn
+   blocks). The sense amplifier now ends in two inverters, so the NOR stage drives only the first
+   one and a 1 um pmos drives the route. The first inverter has a weak nmos (0.15/0.4 um), so it
+   switches only once sensed is well up, and the NOR's pmos at the supply end is 0.3 um long, so
+   that the short rise of sensed on a miss of two or more bits mostly stops there. The segment is
+   3.1 um wider. All three NOR pmos at 0.24 um did better, but their poly lines came 150 nm from the
+   neighbouring gate pads (DRC Gat.b), and a 0.4 um pmos at the supply end moved the next gates off
+   the poly line that the mlb pmos shares with its nmos.
+   Single-bench runs on the drawn blocks with the routes (``signoff sim``, one corner each):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Sense amplifier output
+        - Settle margin, ss_cold (ns)
+        - Search power, tt (mW)
+      * - without the routes, as before
+        - 2.46 (CI run of commit 66102f1)
+        - 0.326 (same run)
+      * - NOR stage alone, routes added
+        - 0.54
+        - 0.352
+      * - two inverters, 0.13 um NOR pmos and first nmos
+        - 1.81
+        - 0.376
+      * - first inverter's nmos 0.4 um long
+        - 1.81
+        - 0.366
+      * - and the NOR's pmos 0.24 um long
+        - 1.96
+        - 0.348
+      * - instead the supply-end NOR pmos 0.3 um long (kept)
+        - 1.89
+        - 0.352
+
+   With the buffer the last output to settle is a one-bit miss, which still rises and falls. A hit
+   settles 2.48 ns before its edge with the 0.13 um NOR pmos and 2.05 ns with all three at 0.24 um.
 
 Match line loaded by its neighbours
    In the first drawing the match line took 20.4 fF of wiring against the 3 fF estimate: tracks
@@ -317,6 +421,25 @@ Drawn receiver slow to clear with mismatch at ss_cold
    resets were widened for the drawing once already ("Receiver lines still high 1 ns into
    precharge"). Not fixed; the row stands on the pending list. The macro's func, noise and margin rows, which use the drawn receiver at every
    corner and with the margin column's mismatch at ss_cold, have not failed.
+
+Segment bench on the drawn receivers
+   The layout configuration's segment bench (``lay_segment``) used to drive its local lines from
+   ideal sources, which reach 90% of vdd 0.89 ns after the falling clock at ss_cold. It now takes
+   them from five drawn receivers, clocked and enabled as in the array and fed by the schematic
+   search-line drivers from vddl. The array clock reaches them through a kit buf_4, which also
+   carries 194 fF for the other ten receivers (12.7 fF of clock charge each at ss_cold), two
+   precharge gates and the 62 fF route. Each route load is the heaviest that any column has. The
+   local lines then reach 90% about 1.8 ns after the falling clock in this first search after
+   enable, because the receiver clock comes 0.42 ns late and each receiver takes 1.35 to 1.45 ns
+   from its own edge (1.15 to 1.23 ns in the next search, close to ``lay_receiver``'s 1.22 ns). The
+   one-bit miss, which rises before the late lines turn it over, now settles last: 7.55 ns after
+   the edge on the drawing as it was, and 7.97 ns with the routes and the sense amplifier's output
+   buffer, against the 7.8 ns row, which stands on the pending list (6.69 ns at tt). With the five
+   receivers alone on the clock buffer the lines came 0.3 ns earlier, so the clock's load stays in
+   the bench. The block bench keeps its ideal local lines at the receiver's 1 ns budget, because
+   its trip point needs bit 2 late in the second search. Its trip point is now taken where the NOR
+   stage's ``sensed`` falls through half supply, since the buffered output falls only once the
+   match line is near ground.
 
 Controller switch
 -----------------

@@ -267,8 +267,15 @@ design now covers them.
      - No net between blocks but the global search lines carries a wire estimate: the match outputs,
        en2 and en3, the column precharge clocks, the keys, the word lines and the array clock.
      - serious
-     - Not repaired yet; on the pending list as ``wire_loads``.
-     - none yet; timing, func, margin and power with the estimates.
+     - A floorplan from the drawn segment gives every net between blocks its route, written at
+       0.2 fF/um by ``tools/gen_netlists.py`` into the array and the margin column and by hand into
+       the segment benches (design notes, "Floorplan and wire estimates"). The 21 fF route of m1 cut
+       the settle margin to 0.54 ns at ss_cold, so the sense amplifier now drives its output through
+       two inverters, and its first inverter and NOR stage are sized so that most misses stop before
+       the route (design notes, "Match output too slow with its route").
+     - timing at ss_cold (settle margin 1.89 ns) and power at tt (0.352 mW) on the kept sizes, and
+       margin at ss_cold (two samples, 483.8 and 498.8 mV) and func at tt (no wrong bit) on the
+       sizes before the last, single runs; then the CI run.
    * - 33
      - A runt on ``on`` at sleep entry can clear the always-on half's pgood flip-flop and leave the
        header's own pgood latch high, so the macro stays asleep for good.
@@ -278,8 +285,12 @@ design now covers them.
    * - 34
      - The crossings, the noise-phase sweep and the drawn-segment bench rest on schematic timing.
      - moderate
-     - Not rerun yet; on the pending list as ``drawn_records``.
-     - none yet; ``make crossings`` and ``make noise-phases`` on the drawn blocks.
+     - The crossings and the noise phases were rerun on the drawn blocks (``Runs outside CI``).
+       The drawn-segment bench now searches through five drawn receivers on the loaded array clock
+       and the schematic search-line drivers.
+     - ``make crossings`` and ``make noise-phases`` on the drawn blocks; ``lay_segment`` in the
+       layout configuration, whose settle row (7.97 ns at ss_cold against 7.8 ns) is on the
+       pending list.
    * - 35
      - The sensing margin is taken from a dynamic trip point, which overstates the full-match margin
        and understates the miss margin.

@@ -225,20 +225,25 @@ CELL_NMOS = ["bl", ("wl", 300, 130), "d", ("db", 400, 130), "vss", ("lsl", 300, 
 CELL_PMOS = ["db", ("d", 150, 200), "vdd", ("db", 150, 200), "d"]
 CELL_WIDTH = 6420
 
+# The output buffer's two inverters follow the NOR stage.
+BUFFER = 10840
+
 # The sense inverter and the output stage's mlb pair are drawn as inverters, each nmos under its pmos
 # on one poly line ("=" before the net). xps and xno3 are two 0.5u fingers each. The match line's
 # terminals come first, next to the cells, then mlb's and the output's.
 MLSA_NMOS = [
     (0, ["enb", ("en", 150, 130), "vss", ("en", 300, 130), ("pre", 300, 130), "pcb"]),
     (2640, ["ml", ("enb", 150, 130), "vss", ("=ml", 150, 130), "mlb"]),
-    (6840, ["out", ("mlb", 500, 130), "vss", ("=mlb", 500, 130), "out", ("enb", 150, 130), "vss",
-            ("pre", 150, 500), "out"]),
+    (6840, ["sensed", ("mlb", 500, 130), "vss", ("=mlb", 500, 130), "sensed", ("enb", 150, 130), "vss",
+            ("pre", 150, 500), "sensed"]),
+    (BUFFER, ["sensedb", ("=sensed", 150, 400), "vss", ("=sensedb", 500, 130), "out"]),
 ]
 MLSA_PMOS = [
     (20, ["vdd", ("pre", 300, 130), "pcb", ("en", 300, 130), "vdd", ("pcb", 300, 200), "ml", ("mlb", 150, 500),
           "vdd", ("=ml", 500, 130), "mlb", ("=ml", 500, 130), "vdd", ("=ml", 500, 130), "mlb", ("=ml", 500, 130),
-          "vdd", ("enb", 300, 130), ("pre", 300, 130), ("=mlb", 300, 130), "out"]),
+          "vdd", ("enb", 300, 300), ("pre", 300, 130), ("=mlb", 300, 130), "sensed"]),
     (9060, ["vdd", ("en", 300, 130), "enb"]),
+    (BUFFER, ["sensedb", ("=sensed", 500, 130), "vdd", ("=sensedb", 500, 200), "out", ("sensedb", 500, 200), "vdd"]),
 ]
 
 
@@ -253,7 +258,7 @@ def segment(layout):
     # the match line's neighbours are only the short pads of a bit line, and mlb
     # and out each lie between quiet tracks.
     rows = [["ml"], cells("blb"), cells("bl") + cells("lsl") + ["en"], cells("d") + ["enb"],
-            cells("db") + ["pcb", "out"], ["wl", "pre"], cells("lslb") + ["mlb"]]
+            cells("db") + ["pcb", "sensed"], ["wl", "pre", "out"], cells("lslb") + ["mlb", "sensedb"]]
     word = Row(layout, "cam_segment", rows, 500, 500)
 
     for bit in range(5):

@@ -259,7 +259,7 @@ class MarginTest(unittest.TestCase):
     def tearDown(self):
         self.folder.cleanup()
 
-    def waves(self, slope=0.3e9, match_level=1.15, falls=True):
+    def waves(self, slope=0.3e9, match_level=1.15, falls=True, rises=True, match_low=False):
         edges = [1, 2, 3]
         # cycle 1 searches key 0, cycle 2 key 1
         missing = {0: 2, 1: 1}
@@ -280,7 +280,9 @@ class MarginTest(unittest.TestCase):
                 phase = time - cycle * TCLK
                 if phase <= 5e-9:
                     return 0.0
-                if falls and cycle == missing[word] and phase > 7e-9:
+                if cycle == missing[word] and (not rises or (falls and phase > 7e-9)):
+                    return 0.0
+                if cycle != missing[word] and match_low:
                     return 0.0
                 return VDD
             return level
@@ -322,6 +324,13 @@ class MarginTest(unittest.TestCase):
         text = "".join(f"{measure.TRIP_PREFIX}{word} = 0.6\n" for word in (0, 1))
         with self.assertRaises(measure.MeasureError):
             measure.sense_margin(self.waves(falls=False), self.case(), VDD, self.write_trips(text))
+
+    def test_miss_whose_output_stays_low_counts(self):
+        self.assertAlmostEqual(self.margin({0: 0.6, 1: 0.6}, rises=False), 0.3425, delta=0.002)
+
+    def test_match_whose_output_stays_low_fails(self):
+        with self.assertRaises(measure.MeasureError):
+            self.margin({0: 0.6, 1: 0.6}, match_low=True)
 
     def test_word_without_a_trip_point_fails(self):
         with self.assertRaises(measure.MeasureError):

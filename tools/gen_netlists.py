@@ -16,6 +16,92 @@ def bus(name, width):
     return [f"{name}{index}" for index in range(width)]
 
 
+# floorplan (um), from the drawn segment and receiver
+# The three segment columns sit side by side, word 0 at the bottom. Above each column its five
+# receivers are stacked, with the write drivers beside them. The controller, the search-line drivers,
+# the array clock gate and the receiver-enable ORs sit east of the array, their array-side cells
+# within CONTROLLER_DEPTH of its west edge. Each net is estimated as its rectilinear route.
+SEGMENT_WIDTH = 46.42
+SEGMENT_HEIGHT = 8.54
+SENSE_PIN = 35.0
+OUTPUT_PIN = 45.5
+RECEIVER_HEIGHT = 11.46
+RECEIVER_PIN = 13.5
+WRITE_PIN = 35.0
+CELL_PITCH = 6.42
+LINE_OFFSETS = {"bl": 0.48, "lsl": 2.58, "lslb": 4.26, "blb": 6.36}
+WORD_LINE_GAP = SEGMENT_WIDTH - SEGMENT_BITS * CELL_PITCH
+ARRAY_WIDTH = SEGMENTS * SEGMENT_WIDTH
+ARRAY_HEIGHT = WORDS * SEGMENT_HEIGHT
+STACK_HEIGHT = SEGMENT_BITS * RECEIVER_HEIGHT
+CONTROLLER_EDGE = ARRAY_WIDTH + 2.0
+CONTROLLER_DEPTH = 10.0
+DRIVER_BANK = (CONTROLLER_EDGE + 20.0, ARRAY_HEIGHT + STACK_HEIGHT / 2)
+# sl_driver carries 100 um of global line already
+GLOBAL_LINE_IN_DRIVER = 100.0
+WIRE_FF_PER_UM = 0.2
+
+
+def column_x(segment, offset):
+    return (segment - 1) * SEGMENT_WIDTH + offset
+
+
+def wire_lengths():
+    """Route length of every net between blocks, by net name as cam_array has it."""
+    lengths = {}
+    controller = CONTROLLER_EDGE + CONTROLLER_DEPTH
+    stack_bottom = ARRAY_HEIGHT
+    for segment in range(1, SEGMENTS + 1):
+        sense = column_x(segment, SENSE_PIN)
+        for word in range(WORDS):
+            lengths[f"m{segment}_{word}"] = controller - column_x(segment, OUTPUT_PIN)
+            if segment > 1:
+                lengths[f"en{segment}_{word}"] = controller - sense
+        # precharge clock, from its gate below the receiver stack down the column
+        lengths[f"pre{segment}"] = ARRAY_HEIGHT - SEGMENT_HEIGHT / 2 + 5.0
+        # receiver enable, up the stack from its gate (rxen1) or from the OR in the controller
+        corner = controller - column_x(segment, RECEIVER_PIN)
+        lengths[f"rxen{segment}"] = STACK_HEIGHT + (0.0 if segment == 1 else corner)
+        for position in range(SEGMENT_BITS):
+            bit = (segment - 1) * SEGMENT_BITS + position
+            height = stack_bottom + RECEIVER_HEIGHT * (position + 0.5)
+            receiver = column_x(segment, RECEIVER_PIN)
+            writer = column_x(segment, WRITE_PIN)
+            lines = {net: column_x(segment, position * CELL_PITCH + offset) for net, offset in LINE_OFFSETS.items()}
+            rise = height - stack_bottom
+            lengths[f"lsl{bit}"] = rise + abs(lines["lsl"] - receiver)
+            lengths[f"lslb{bit}"] = rise + abs(lines["lslb"] - receiver)
+            lengths[f"bl{bit}"] = rise + abs(lines["bl"] - writer)
+            lengths[f"blb{bit}"] = rise + abs(lines["blb"] - writer)
+            route = abs(DRIVER_BANK[0] - receiver) + abs(DRIVER_BANK[1] - height)
+            lengths[f"gsl{bit}"] = lengths[f"gslb{bit}"] = max(0.0, route - GLOBAL_LINE_IN_DRIVER)
+            lengths[f"wdata{bit}"] = (controller - writer) + rise
+            lengths[f"key{bit}"] = abs(DRIVER_BANK[0] - controller) + abs(DRIVER_BANK[1] - ARRAY_HEIGHT)
+    # en1 runs along the top of the array to column one and down it, with a tap to rxen1's gate
+    sense = column_x(1, SENSE_PIN)
+    lengths["en1"] = (controller - sense) + ARRAY_HEIGHT - SEGMENT_HEIGHT / 2 + 5.0
+    # array clock, along the foot of the stacks with a branch up each stack
+    lengths["aclk"] = (controller - column_x(1, RECEIVER_PIN)) + SEGMENTS * STACK_HEIGHT
+    lengths["run"] = CONTROLLER_DEPTH
+    lengths["drven"] = STACK_HEIGHT + 20.0
+    lengths["wen"] = (controller - column_x(1, WRITE_PIN)) + SEGMENTS * STACK_HEIGHT
+    # the word line between segments, over each sense amplifier, and in from the controller
+    for word in range(WORDS):
+        lengths[f"wl{word}"] = (controller - ARRAY_WIDTH) + SEGMENTS * WORD_LINE_GAP
+    # isolation, to the clamps at the controller's edge of the array and along the stacks
+    lengths["iso"] = ARRAY_HEIGHT + (controller - column_x(1, WRITE_PIN)) + STACK_HEIGHT
+    return lengths
+
+
+def wire_loads(lines, nets, ground):
+    """One grounded capacitor per net at WIRE_FF_PER_UM; the resistance of these routes is left out."""
+    lengths = wire_lengths()
+    for net in nets:
+        farads = lengths[net] * WIRE_FF_PER_UM
+        if farads > 0:
+            lines.append(f"cw_{net} {net} {ground} {farads:.2f}f")
+
+
 def ports():
     return (["clk", "run", "iso"] + bus("key", BITS) + ["drven", "en1"]
             + bus("en2_", WORDS) + bus("en3_", WORDS) + bus("wl", WORDS)
@@ -115,6 +201,10 @@ def netlist():
                      + [f"lsl{b}" for b in bits] + [f"lslb{b}" for b in bits]
                      + [f"pre{segment}", enable, f"m{segment}_{word}", "vdd", "vss", "cam_segment"])
             lines.append(wrap([f"xw{word}s{segment}"] + nodes))
+    lines.append("")
+
+    lines.append("* wire estimates of the nets between blocks, from the floorplan")
+    wire_loads(lines, wire_lengths(), "vss")
     lines.append("")
 
     lines.append("* decoupling, kit MIM at 1.5 fF/um2")
@@ -241,6 +331,14 @@ def margin_column():
                  + ["pre1", "en1", f"out{word}", "vdd", "0", "cam_segment"])
         lines.append(wrap([f"xw{word}"] + nodes))
         lines.append(f"xreg{word} r_out{word} out{word} vdd 0 sg13g2_inv_1")
+    lines.append("")
+    lines.append("* wire estimates as in the array, each output with segment one's route to its register")
+    column = [f"{net}{bit}" for net in ("lsl", "lslb", "bl", "blb", "gsl", "gslb", "key") for bit in range(SEGMENT_BITS)]
+    column += ["en1", "pre1", "rxen1", "aclk", "run", "drven"]
+    wire_loads(lines, column, "0")
+    lengths = wire_lengths()
+    for word in range(WORDS):
+        lines.append(f"cw_out{word} out{word} 0 {lengths[f'm1_{word}'] * WIRE_FF_PER_UM:.2f}f")
     lines.append("")
     lines.append("* decoupling as in the array")
     decoupling(lines, "0")

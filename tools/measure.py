@@ -292,18 +292,18 @@ def read_trips(path):
     return trips
 
 
-def sense_margin(waves, case, vdd, trips, sensing_before=1.5e-9):
+def sense_margin(waves, case, vdd, trips, sensing_before=1.5e-9, deciding_before=0.1e-9):
     """Least distance of a match line from its own sense amplifier's static trip point at the sensing
-    instant, over the words that match or miss by one bit. A one-bit miss whose output never falls
-    through half supply in its evaluate phase fails outright."""
+    instant, over the words that match or miss by one bit. A word whose output is on the wrong side of
+    half supply 0.1 ns before its capturing edge fails outright. The output of a one-bit miss may stay low all
+    through evaluation, because the sense amplifier's buffer stops a short rise."""
     time = column(waves, "time")
-    rises, falls = clock_edges(waves, vdd)
+    rises, _ = clock_edges(waves, vdd)
     column_words, keys, edges = case["column"], case["keys"], case["edges"]
     margins, matched = [], False
     for key, edge in zip(keys, edges):
         start = rises[edge - 1]
         capture = [rise for rise in rises if rise > start][0]
-        evaluate = [fall for fall in falls if fall > start][0]
         sensing = capture - sensing_before
         for word, stored in enumerate(column_words):
             distance = bin(stored ^ key).count("1")
@@ -311,10 +311,11 @@ def sense_margin(waves, case, vdd, trips, sensing_before=1.5e-9):
                 continue
             if word not in trips:
                 raise MeasureError(f"word {word} is sensed but has no trip point")
-            if distance == 1:
-                output = column(waves, f"out{word}")
-                if not [t for t in crossings(time, output, 0.5 * vdd, -1) if evaluate < t < capture]:
-                    raise MeasureError(f"word {word} missed key {key} by one bit but its output never fell")
+            sensed = value_at(time, column(waves, f"out{word}"), capture - deciding_before)
+            if distance == 1 and sensed > 0.5 * vdd:
+                raise MeasureError(f"word {word} missed key {key} by one bit but its output was high at the capture")
+            if distance == 0 and sensed < 0.5 * vdd:
+                raise MeasureError(f"word {word} matched key {key} but its output was low at the capture")
             level = value_at(time, column(waves, f"ml{word}"), sensing)
             margins.append(level - trips[word] if distance == 0 else trips[word] - level)
             matched = matched or distance == 0
