@@ -24,14 +24,17 @@ Cases 27 to 39 came from a review of the design with the drawn segment and recei
      - force is taken with its search and travels down the pipeline (``force1`` to ``force3`` in
        ``cam_ctrl``). Each measured search follows two idle cycles and the same preceding key, and
        its window runs from its own edge n to n+3.
-     - ratio bench (``tests/cases/ratio.json`` holds both windows). The planted receiver-enable
-       fault is not built yet and is listed in ``signoff/pending``.
+     - ratio bench (``tests/cases/ratio.json`` holds both windows), and the planted fault
+       ``receiver_enable_high``, which the ratio row fails.
    * - 2
      - A planted fault that ungates the precharge from en changes nothing, because the column's
        precharge clock is already off when no word of the column is enabled.
      - serious
      - The planted circuit fault ties the segment-two receivers' enable high instead.
-     - Not built yet, listed in ``signoff/pending`` as a fault that must fail the energy ratio row.
+     - ``receiver_enable_high`` in the macro configuration: rxen2 stuck high through its last OR.
+       The ratio bench then reads 60.6% at tt against the row's 60% (a single run), so the row fails
+       it, by a small margin. Tying only the five receivers' enable pins high, with the column's
+       precharge clock still gated, read 55.1%, which the row does not catch.
    * - 3
      - The CPU tally left out reset cycles, fault reruns and the layout rows, and the macro benches
        would reach signoff's 30-minute default time-out.
