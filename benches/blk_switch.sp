@@ -21,14 +21,14 @@ vsleep sleep_src 0 pwl(0 {vdd} 20n {vdd} 20.1n 0)
 vasleep asleep_src 0 {vdd}
 xbsleep sleep sleep_src vdd 0 sg13g2_buf_1
 xbasleep asleep asleep_src vdd 0 sg13g2_buf_1
-* on = not(asleep and sleep), as the always-on controller makes it
+* on = not(asleep and sleep), as the always-on controller makes it once asleep is past its hold delay
 xon on asleep sleep vdd 0 sg13g2_nand2_1
 
 * the switch, with its rails through ammeters
 vipin vdd vdd_sw 0
 vignd vss_sw 0 0
 xdut on pgood vdd_sw vddc vss_sw ctrl_switch
-* pgood goes to a latch of the always-on controller
+* pgood drives one gate of the always-on controller, which takes it as latched here
 xpgload pgood_b pgood vdd 0 sg13g2_inv_1
 
 * core stand-in on vddc

@@ -9,6 +9,8 @@ module logic_tb;
     localparam integer SEED = 1608;
     localparam integer CYCLES = 4000;
     localparam real    PGOOD_DELAY = 2.0;   // on to pgood in ns, inside t_wake
+    localparam real    LATCH_WIDTH = 0.15;  // shortest low pulse on on that clears pgood, in ns
+    localparam real    HOLD_DELAY = 0.7;    // cam_hold_delay in Icarus, in ns
 
     reg         clk = 1'b0;
     reg         clock_running = 1'b1;
@@ -17,7 +19,8 @@ module logic_tb;
     reg  [14:0] key = 15'd0, data = 15'd0;
     reg  [3:0]  addr = 4'd0;
     reg  [15:0] m1 = 16'd0, m2 = 16'd0, m3 = 16'd0;
-    reg         pgood = 1'b0;
+    // pgood starts unknown, so that the core's reset sees an edge when rst_n asserts
+    reg         pgood;
 
     wire [15:0] match, en2, en3, wl;
     wire        match_valid, ready, asleep, drven, run, en1, wen, on, iso;
@@ -36,15 +39,21 @@ module logic_tb;
     always #5 clk = clock_running ? !clk : 1'b0;
 
     // header
-    // pgood is sampled off the clock's grid, so it never races an edge.
+    // ctrl_switch latches pgood itself. The inertial delay stands for that latch: it swallows a low
+    // pulse on on shorter than LATCH_WIDTH (the latch needs 0.11 ns at ss_cold on transistors), which
+    // leaves both pgood and the rail alone. Once on has been seen high for pgood_delay with vddc up, the
+    // detector sets pgood, and pgood holds until on is seen low. The detector is sampled off the clock's
+    // grid, so it never races an edge.
     real       pgood_delay = PGOOD_DELAY;
     realtime   on_since = 0;
     reg        droop = 1'b0;
-    always @(posedge on) on_since = $realtime;
+    wire       on_seen;
+    assign #(LATCH_WIDTH) on_seen = on;
+    always @(posedge on_seen) on_since = $realtime;
     initial begin
         #0.25;
         forever begin
-            pgood = on === 1'b1 && $realtime - on_since >= pgood_delay && !droop;
+            if (on_seen === 1'b1 && $realtime - on_since >= pgood_delay && !droop) pgood = 1'b1;
             #0.5;
         end
     end
@@ -52,7 +61,8 @@ module logic_tb;
     // switched rail
     // From on falling until pgood comes back, every core output floats.
     reg vddc_up = 1'b1;
-    always @(negedge on)
+    always @(negedge on_seen) begin
+        pgood = 1'b0;
         if (vddc_up) begin
             vddc_up = 1'b0;
             force dut.akey = 15'bx;
@@ -66,6 +76,7 @@ module logic_tb;
             force dut.core_match_valid = 1'bx;
             force dut.core_match = 16'bx;
         end
+    end
     always @(posedge pgood)
         if (!vddc_up) begin
             vddc_up = 1'b1;
@@ -111,7 +122,6 @@ module logic_tb;
     localparam AWAKE = 0, DRAIN = 1, ASLEEP = 2;
     integer    state;
     integer    reset_edges;              // edges taken with rst_n high, up to 2
-    reg        power_good;               // latched pgood
     reg [14:0] model_words [0:15];
     reg [14:0] pending_key [0:3];        // searches taken 1, 2 and 3 edges ago
     reg        pending_valid [0:3];
@@ -122,9 +132,11 @@ module logic_tb;
     integer    failures = 0, checks = 0, reset_unknowns = 0;
     integer    index;
 
-    wire model_on = !(state == ASLEEP && sleep);
-    always @(negedge model_on) power_good = 1'b0;
-    always @(posedge pgood) if (model_on) power_good = 1'b1;
+    // on falls with asleep and stays low for the hold delay at least
+    wire model_asleep = state == ASLEEP;
+    wire model_asleep_held;
+    assign #(HOLD_DELAY) model_asleep_held = model_asleep;
+    wire model_on = !(model_asleep && (sleep || !model_asleep_held));
 
     function [15:0] words_matching(input [14:0] probe, input integer segments);
         integer w;
@@ -170,7 +182,7 @@ module logic_tb;
     task model_edge;
         begin
             reset_active = !rst_n || reset_edges < 2;
-            core_running = !reset_active && power_good;
+            core_running = !reset_active && pgood;
             in_flight = pending_valid[1] || pending_valid[2] || pending_valid[3];
             accept = !sleep && core_running;
             take_search = search && accept;
@@ -221,7 +233,7 @@ module logic_tb;
             check(asleep === (state == ASLEEP), "asleep");
             check(iso === (state == ASLEEP), "iso");
             check(on === model_on, "on");
-            want_core_rst_n = rst_n && reset_edges >= 2 && power_good;
+            want_core_rst_n = rst_n && reset_edges >= 2 && pgood;
             check(dut.core_rst_n === want_core_rst_n, "core reset");
             check(ready === (state == AWAKE && !(pending_valid[1] || pending_valid[2] || pending_valid[3])), "ready");
             check(run === (state != ASLEEP) && drven === (state != ASLEEP), "run and drven");
@@ -260,7 +272,7 @@ module logic_tb;
 
     // stimulus
     integer seed = SEED;
-    integer cycle, choice, sleep_left, release_at, droop_left, step;
+    integer cycle, choice, sleep_left, release_at, droop_left, step, step_ps;
     wire    write_stretch = (cycle / 50) % 4 == 3;
     reg [14:0] probe;
 
@@ -412,6 +424,35 @@ module logic_tb;
         end
     endtask
 
+    // Sleep is released a given delay after the edge on which asleep rises, then a search comes on every
+    // edge until the macro is awake. Each search must come back right or be refused with asleep high.
+    task release_on_entry(input real delay);
+        begin
+            step = 0;
+            while (state != ASLEEP && step < 10) begin
+                @(negedge clk);
+                quiet_inputs;
+                sleep = 1'b1;
+                @(posedge clk);
+                model_edge;
+                if (state == ASLEEP) begin
+                    #(delay) sleep = 1'b0;
+                    #(2.0 - delay);
+                end else
+                    #2;
+                compare;
+                step = step + 1;
+            end
+            check(state == ASLEEP, "sleep entry completes");
+            @(negedge clk);
+            search_for(0);
+            edge_and_compare;
+            check(take_search ? asleep === 1'b0 : asleep === 1'b1 && match_valid === 1'b0,
+                  "search after release on entry");
+            wake_with_searches;
+        end
+    endtask
+
     // rst_n asserted in the low or the high half, asleep or with searches in flight, then a search
     task reset_then_search(input asleep_first, input high_half);
         begin
@@ -443,7 +484,6 @@ module logic_tb;
         end
         state = ASLEEP;
         reset_edges = 0;
-        power_good = 1'b0;
         model_key = 15'd0;
         model_wdata = 15'd0;
         clear_pipeline;
@@ -480,6 +520,16 @@ module logic_tb;
             random_inputs;
             edge_and_compare;
         end
+
+        // sleep released 0 to 1000 ps after the entry edge, inside the hold delay and past it, with the
+        // detector at its usual delay and an edge late
+        wake_with_searches;
+        for (choice = 0; choice < 2; choice = choice + 1) begin
+            pgood_delay = choice ? PGOOD_DELAY + 10.0 : PGOOD_DELAY;
+            for (step_ps = 0; step_ps <= 1000; step_ps = step_ps + 20)
+                release_on_entry(step_ps / 1000.0);
+        end
+        pgood_delay = PGOOD_DELAY;
 
         $display("failures = %0d", failures);
         $display("checks = %0d", checks);

@@ -22,11 +22,14 @@ vvddl vddl_src 0 {vddl}
 .option rshunt=1e12
 * Trapezoidal integration with trtol 1 for this deck alone. With the configuration's settings (gear,
 * trtol 7) the run stopped with "timestep too small" as vddc ramped at tt and at fs_hot, and at
-* sf_cold it stepped across pgood's edge in one 0.35 ns step and left the pgood flip-flop's master
-* latch in the wrong state, so the macro never woke. Trapezoidal integration at trtol 7 stopped at
+* sf_cold it stepped across pgood's edge in one 0.35 ns step and left the always-on half's pgood flip-flop
+* (since removed) in the wrong state, so the macro never woke. Trapezoidal integration at trtol 7 stopped at
 * ss_cold and sf_cold instead. At trtol 1 the time step follows the core's power-up and the pgood
 * edge: at ss_cold it gives the wrong bits and wake cycles of a backward-Euler run (gear, maxord 1),
 * in less than half its time.
+* Since the always-on half takes the header's pgood as it is, the run stopped once more at ss_cold as
+* vddc ramped ("timestep too small" at 83.9 ns). The step is now held to 0.1 ns, which cost nothing
+* there (721 s against 762 s for the previous netlist without it).
 .option method=trap trtol=1
 
 .include $ROOT/cells/cam_array.spice
@@ -40,7 +43,7 @@ vvddl vddl_src 0 {vddl}
 .save v(clk) v(c_match_valid) v(c_match0) v(c_match1) v(c_match2) v(c_match3) v(c_match4) v(c_match5)
 + v(c_match6) v(c_match7) v(c_match8) v(c_match9) v(c_match10) v(c_match11) v(c_match12) v(c_match13)
 + v(c_match14) v(c_match15) v(vdd_src) v(vddl_src) i(vvdd) i(vvddl) v(vddc)
-.tran 0.5n {tstop}
+.tran 0.5n {tstop} 0 0.1n
 
 .control
 run

@@ -358,6 +358,9 @@ Match output too slow with its route
         - 1.89
         - 0.352
 
+   The buffer leaks in sleep, where its output pmos is off: the sleep bench read 1.71 uA at
+   ff_hot against 1.42 uA before (``signoff sim signoff/cam.toml sleep``, all five corners, with
+   the always-on half of one pgood latch, which alone adds 2 nA), about 6 nA a segment.
    With the buffer the last output to settle is a one-bit miss, which still rises and falls. A hit
    settles 2.48 ns before its edge with the 0.13 um NOR pmos and 2.05 ns with all three at 0.24 um.
 
@@ -511,6 +514,36 @@ First search lost at ss_cold: the core's reset
    before them and reported 4 wake cycles from a wrong vector; it now takes only a correct vector
    as a wake. Place and route will rebuild this buffer as part of its reset tree, and must keep the
    same release ahead of the first edge.
+
+Two pgood latches set apart by a pulse on on
+   ``cam_ctrl_aon`` kept pgood in a flip-flop of its own, set by the rising pgood and cleared when
+   on fell, beside the latch in ``ctrl_switch``. If sleep was released just after the edge on
+   which asleep rose, on = NOT(asleep AND sleep) went low for the time between the two events,
+   which can be any width. A pulse that cleared the flip-flop but not the header's latch left
+   pgood high with no new edge to come, so core_rst_n and accept stayed low and the macro stayed
+   asleep with the header on, where rst_n could not reach it. ``cam_ctrl_aon`` now takes the
+   header's latched pgood as it is, so one latch holds it. on still falls with asleep, but it
+   can't rise again until asleep has passed two kit delay cells (``cam_hold_delay``), so every low
+   pulse on on lasts at least 0.66 ns at ff_hot and 0.98 ns at ss_cold, against the 0.11 ns that
+   the header's latch needs to clear at ss_cold. A reset while awake gives on the same pulse,
+   while the core is held in reset anyway. We first ended the pulse at the next falling clock
+   edge, which needs no delay cells, but with the header off for half a cycle vddc sagged, pgood
+   was low for 8.0 ns at ss_cold, and the core's reset came up only 0.49 ns before the next edge,
+   against up to 0.8 ns of recovery time for the kit flip-flop. With the delay cells pgood is low
+   for 2.1 ns at ss_cold (1.2 ns at ff_hot), and the reset is up at least 5 ns before the next
+   edge. The logic bench models the header's latch (a low pulse on on shorter than 0.15 ns leaves
+   pgood and the rail alone) and releases sleep 0 to 1000 ps after the entry edge in 20 ps steps,
+   with the detector at 2 ns and at 12 ns, each release followed by searches until the macro is
+   awake. The old controller fails 448 checks there. The block bench ``blk_wake`` runs the
+   synthesised always-on half with ``ctrl_switch`` and a stand-in core on vddc, and releases sleep
+   0 to 600 ps after the entry edge in 50 ps steps, past the clock-to-output of asleep (0.22 ns at
+   ff_hot, 0.49 ns at ss_cold). Every release wakes the macro on the next edge at ss_cold and
+   ff_hot. The old netlist also passes that bench, including a sweep in 5 ps steps at ff_hot,
+   because in the kit's schematics its flip-flop needs at least as long a reset pulse as the
+   header's latch. The fault sat between two thresholds that mismatch and wiring can move, so the
+   repair does not rely on their order. The always-on half now has 4 flip-flops and leaks
+   403 nA at ff_hot (401 nA before). Figures from ``signoff sim`` of ``blk_wake``, ``blk_aon`` and
+   the latch alone, single runs.
 
 Operating point at ss_cold
    With vddc floating in sleep, the operating point at ss_cold failed every stepping method and

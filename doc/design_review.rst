@@ -283,8 +283,13 @@ design now covers them.
      - A runt on ``on`` at sleep entry can clear the always-on half's pgood flip-flop and leave the
        header's own pgood latch high, so the macro stays asleep for good.
      - serious
-     - Not repaired yet; on the pending list as ``pgood_latch``.
-     - none yet; the logic bench's release sweep and a transistor bench of the always-on half.
+     - ``cam_ctrl_aon`` takes the header's latched pgood as it is, and on, once low, stays low
+       for the hold delay of two kit delay cells (0.66 to 0.98 ns), several times what the
+       header's latch needs (design notes, "Two pgood latches set apart by a pulse on on").
+     - logic bench: the header's latch modelled, sleep released 0 to 1000 ps after the entry edge
+       in 20 ps steps (the old controller fails 448 checks); ``blk_wake`` in the block
+       configuration at ss_cold and ff_hot, 13 releases from 0 to 600 ps (row
+       ``wake_after_entry_release``).
    * - 34
      - The crossings, the noise-phase sweep and the drawn-segment bench rest on schematic timing.
      - moderate

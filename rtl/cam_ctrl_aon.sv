@@ -1,11 +1,11 @@
 // Always-on half of the cam16x15 controller, on vdd.
 //
 // We keep here everything that must live through sleep: the reset synchroniser, the sleep sequencer,
-// the header control (on) and isolation (iso), and the latched pgood. The macro wakes at exactly one
-// place, the first edge that sees sleep low and the latched pgood high, and the core takes a search
-// only on the same condition, so a late pgood leaves the macro visibly asleep instead of sending a
-// search into a core that is still in reset. Everything that comes from the core is ANDed with the
-// inverse of iso here, because the core floats while its rail is off.
+// and the header control (on) and isolation (iso). pgood arrives already latched by the header. The
+// macro wakes at exactly one place, the first edge that sees sleep low and pgood high, and the core
+// takes a search only on the same condition, so a late pgood leaves the macro visibly asleep instead of
+// sending a search into a core that is still in reset. Everything that comes from the core is ANDed
+// with the inverse of iso here, because the core floats while its rail is off.
 
 `timescale 1ns/1ps
 
@@ -44,26 +44,30 @@ module cam_ctrl_aon (
     wire reset_n = reset_sync[1];
 
     // header control
-    assign on  = !(asleep && sleep);
+    // on falls with asleep and can't rise again until asleep has come through the hold delay. With
+    // NOT(asleep AND sleep) alone, a sleep released just after the entry edge races asleep and gives the
+    // header's pgood latch a runt of any width. Here every low pulse on on lasts at least the hold delay,
+    // several times what the latch needs, and a reset from awake gives the same pulse while the core is
+    // held in reset anyway. We use a delay rather than the next falling clock edge, because with the
+    // header off for half a cycle the core's reset came up only 0.5 ns before the next edge at ss_cold.
+    wire asleep_held;
+    cam_hold_delay hold (.in(asleep), .out(asleep_held));
+    assign on  = !(asleep && (sleep || !asleep_held));
     assign iso = asleep;
 
-    // latched pgood
-    // Set by the rising pgood while on is high and cleared as soon as on falls, so droop on a running
-    // vddc never reaches the core's reset.
-    reg power_good;
-    always_ff @(posedge pgood or negedge on)
-        if (!on) power_good <= 1'b0;
-        else     power_good <= 1'b1;
-
-    // The core's reset is released either just after a clock edge (rst_n) or by the latched pgood with
-    // the clock stopped, before the first edge of a wake. An edge before that release is refused on both
-    // sides. An edge that meets it breaks the recovery time of the core's flip-flops, which is why the
-    // first edge must come t_wake after sleep falls. Even then a wake refused here drops the core's
-    // search, because the core counts a search only if run was high through its first cycle.
-    assign core_rst_n = reset_n && power_good;
+    // pgood comes from the header's own latch and is taken as it is. That latch is set while on is high
+    // and cleared when on falls, so droop on a running vddc never reaches the core's reset. A second
+    // latch here could be cleared by a pulse on on that the header's latch rides out, and then no new
+    // pgood edge would ever come.
+    // The core's reset is released either just after a clock edge (rst_n) or by pgood with the clock
+    // stopped, before the first edge of a wake. An edge before that release is refused on both sides.
+    // An edge that meets it breaks the recovery time of the core's flip-flops, which is why the first
+    // edge must come t_wake after sleep falls. Even then a wake refused here drops the core's search,
+    // because the core counts a search only if run was high through its first cycle.
+    assign core_rst_n = reset_n && pgood;
 
     // wake decision, shared with the core
-    assign accept = !sleep && reset_n && power_good;
+    assign accept = !sleep && reset_n && pgood;
 
     // isolation of the core's outputs
     // The core loads its match register only with a search, so match is held low outside match_valid.
@@ -103,3 +107,25 @@ module cam_ctrl_aon (
     assign ready = awake && !busy;
 
 endmodule
+
+// Hold delay of the header control: two kit delay cells in synthesis, which hold on low for 0.66 ns at
+// ff_hot and 0.98 ns at ss_cold on transistors, against the 0.11 ns that the header's latch needs at
+// ss_cold. Icarus takes a plain delay, and Verilator, which d_cosim builds without timing, a wire.
+/* verilator lint_off DECLFILENAME */
+module cam_hold_delay (
+    input  wire in,
+    output wire out
+);
+
+`ifdef SYNTHESIS
+    wire middle;
+    sg13g2_dlygate4sd3_1 first_delay (.X(middle), .A(in));
+    sg13g2_dlygate4sd3_1 second_delay (.X(out), .A(middle));
+`elsif VERILATOR
+    assign out = in;
+`else
+    assign #0.7 out = in;
+`endif
+
+endmodule
+/* verilator lint_on DECLFILENAME */

@@ -15,7 +15,7 @@ is synthesisable SystemVerilog.
  +------v------------------------------+  +-----------------+-------------+
  | cam_ctrl_core (on vddc): key        |  | cam_ctrl_aon (on vdd): reset, |
  | pipeline, hit registers, segment    |  | sleep sequence, on, iso, run, |
- | enables, force, write decode        |  | drven, latched pgood, outputs |
+ | enables, force, write decode        |  | drven, pgood taken, outputs   |
  +--+--------------------+-------------+  +--+-------+-------+-----------+
     | key, en1..en3      | wl,wdata,wen      | run   | iso   | on    ^ pgood
  +--v--------------------v-------------------v-------v--+ +--v-------+----+
@@ -27,9 +27,16 @@ is synthesisable SystemVerilog.
 
 The controller's pipeline half sits on vddc, a rail that the header `ctrl_switch` turns off in
 sleep, because on vdd its 105 flip-flops would leak more than the whole sleep budget. The
-always-on half keeps the sleep sequence, latches pgood and makes the one wake decision. While
-asleep, `iso` clamps every array input that the pipeline half drives, and the user outputs are
-held low. Sleep must fall at least t_wake (10 ns) before the first clock edge of a wake.
+always-on half keeps the sleep sequence, takes the header's latched pgood and makes the one wake
+decision. While asleep, `iso` clamps every array input that the pipeline half drives, and the user
+outputs are held low. Sleep must fall at least t_wake (10 ns) before the first clock edge of a wake.
+When sleep falls just after the entry edge (the edge on which asleep rises), the entry still
+completes: asleep and iso are high for one cycle, and the header is off for about 1 ns while pgood
+is taken again from a rail that is still up. The macro then wakes on the next edge and takes that
+edge's search, which returns its vector as any search does. The logic bench checks this for
+releases 0 to 1000 ps after the entry edge, and `blk_wake` on transistors checks for releases up to
+0.6 ns at ss_cold and ff_hot that the next edge wakes the macro with the core out of reset. A later release is a wake with the clock running, and only
+an edge at least t_wake after sleep falls is sure to take its search.
 
 ## Results
 
