@@ -360,7 +360,9 @@ Match output too slow with its route
 
    The buffer leaks in sleep, where its output pmos is off: the sleep bench read 1.71 uA at
    ff_hot against 1.42 uA before (``signoff sim signoff/cam.toml sleep``, all five corners, with
-   the always-on half of one pgood latch, which alone adds 2 nA), about 6 nA a segment.
+   the always-on half of one pgood latch, which alone adds 2 nA), about 6 nA a segment. The block
+   row of the sense amplifier's leakage (4.2 nA at ff_hot) is missed at 8.55 nA and stands on the
+   pending list.
    With the buffer the last output to settle is a one-bit miss, which still rises and falls. A hit
    settles 2.48 ns before its edge with the 0.13 um NOR pmos and 2.05 ns with all three at 0.24 um.
 
