@@ -948,3 +948,22 @@ One more ``.ci/run`` on a clean clone of commit 16e810c (documentation and pendi
 user and 51 s of system time, 295 CPU-minutes, with every figure of the three configurations equal
 to the run of 66102f1 (block spec group 522 s, macro 2460 s, layout 116 s). The same state took 329
 CPU-minutes and 46 minutes an hour earlier, which is the size of this machine's own variation.
+
+With the wire estimates and one pgood latch
+-------------------------------------------
+
+The route estimates add only capacitors and change no deck's length. What the other changes add
+to a CI run: ``lay_segment`` now searches through five drawn receivers and the schematic drivers
+(45 s at tt and 79 to 100 s at ss_cold, against 30 and 39 s before, single runs), ``blk_segment``
+runs 1.5 ns longer for the buffered output's hold (about 3%), the block bench ``blk_wake`` takes
+about 1.8 CPU-minutes at each of its two corners, the planted fault ``receiver_enable_high`` reruns
+the ratio bench at tt (about 6 CPU-minutes), and the sleep bench holds its step to 0.1 ns (721 s at
+ss_cold against 762 s for the previous netlist without it, one run each).
+
+One ``.ci/run`` on a clean clone of commit 4509834, on the same machine, with nothing else running
+and an empty HOME: green, 53 min 2 s of wall time, 20011 s of user and 53 s of system time, 334
+CPU-minutes. Block configuration SIGNOFF OPEN (spec group 613 s), macro configuration SIGNOFF OPEN
+(17 of 22 spec items, spec group 2756 s, faults 399 s), layout configuration SIGNOFF OPEN (spec
+group 198 s). Against the run of commit 16e810c (41 min 28 s, 295 CPU-minutes) the run ended again
+with the sleep bench, whose ss_cold, sf_cold, fs_hot and tt runs started about 36 minutes in, after
+noise and power, and then the fault's ratio rerun, which starts only once the spec group has ended.

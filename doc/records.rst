@@ -3,7 +3,9 @@ Runs outside CI
 
 These runs are kept out of CI because of their cost. Each is a make target, and its results,
 misses included, are kept here. Figures are from the schematic unless a section says that they
-come from the drawn segment and receiver as extracted.
+come from the drawn segment and receiver as extracted. Every run here predates the route estimates
+between blocks and the sense amplifier's output buffer (design notes, "Floorplan and wire
+estimates"), and none has been rerun with them yet.
 
 Crossings
 ---------

@@ -46,8 +46,10 @@ wire loads; signoff's tables call these rows "schematic", because those other bl
 layout. In the func, timing, margin, noise, power and ratio benches the controller runs as RTL in
 ngspice's d_cosim (Verilator); in the sleep bench both controller halves run as synthesised kit
 cells on transistors with the header. Figures marked CI come from the `signoff run
-signoff/cam.toml` of one `.ci/run` on a clean clone of commit 66102f1 (later commits change only
-documentation and the reasons on the pending list). Against the run of commit fdc8773, search_power
+signoff/cam.toml` of one `.ci/run` on a clean clone of commit 4509834 (later commits change only
+documentation and the reasons on the pending list), with every net between blocks carrying its
+route estimate and the sense amplifier driving its output through two inverters (design notes,
+"Floorplan and wire estimates"). Against the run of commit fdc8773, search_power
 and energy_ratio moved by -0.70% and -0.96% with the power and ratio decks' trapezoidal integration
 ("Bench costs"), and the sensing margin is now measured from each sample's static trip point (design
 notes, "Sensing margin from the dynamic trip point"); every other figure is unchanged. The figures
@@ -57,37 +59,41 @@ on the dynamic trip point.
 | Row | Limit | Figure | Corner | Bench | Run |
 |---|---|---|---|---|---|
 | func_typical, func_corners: wrong match bits after writing and searching | 0 | 0 of 256 at every corner | all five | func | CI |
-| settle_margin: sensed output settled before its capturing edge, 100 MHz | at least 1.5 ns | 2.46 ns (3.59) | ss_cold | timing | CI |
-| settle_margin_150mhz (stretch) | at least 1.5 ns | 0.76 ns, missed (1.92) | ss_cold | timing | CI |
-| sense_margin: match line from its sense amplifier's static trip point at the sensing instant, 20 samples | at least 100 mV | 461 mV (221) | ss_cold | margin | CI |
-| sense_margin, 20 samples | at least 100 mV | 484 mV (364) | tt | margin | CI |
+| settle_margin: sensed output settled before its capturing edge, 100 MHz | at least 1.5 ns | 1.89 ns (3.59) | ss_cold | timing | CI |
+| settle_margin_150mhz (stretch) | at least 1.5 ns | 0.09 ns, missed (1.92) | ss_cold | timing | CI |
+| sense_margin: match line from its sense amplifier's static trip point at the sensing instant, 20 samples | at least 100 mV | 479 mV (221) | ss_cold | margin | CI |
+| sense_margin, 20 samples | at least 100 mV | 498 mV (364) | tt | margin | CI |
 | noise_wrong_bits: 24 searches with 100 mV of supply noise | 0 | 0 of 384 at every corner | all five | noise | CI |
-| search_power: random keys against random data | at most 0.4 mW | 0.326 mW (0.140) | tt | power | CI |
-| energy_ratio: key missing every word in segment one, plain against forced | at most 60% | 44.1% (41.3%) | tt | ratio | CI |
-| energy_ratio_stretch | at most 45% | 44.1% (41.3%) | tt | ratio | CI |
-| sleep_current, both rails, data retained, controller on transistors from vddc's floor | at most 2 uA | 1.42 uA (1.39) | ff_hot | sleep | CI |
+| search_power: random keys against random data | at most 0.4 mW | 0.352 mW (0.140) | tt | power | CI |
+| energy_ratio: key missing every word in segment one, plain against forced | at most 60% | 43.8% (41.3%) | tt | ratio | CI |
+| energy_ratio_stretch | at most 45% | 43.8% (41.3%) | tt | ratio | CI |
+| sleep_current, both rails, data retained, controller on transistors from vddc's floor | at most 2 uA | 1.71 uA (1.39) | ff_hot | sleep | CI |
 | wake_cycles, sleep_retention | at most 5, 0 | 3, 0 of 48 at every corner | all five | sleep | CI |
 | sleep_stored_bits (own row): stored bits read wrong from their latches after sleep and the wake | 0 | 0 of 240 at every corner | all five | sleep | CI |
-| match_hold (own row): sensed output valid after its edge, less 0.2 ns | at least 0 ns | 0.44 ns (0.64 at tt, 0.96 at ss_cold) | ff_hot | func | CI |
-| logic_failures, logic_checks, logic_reset_unknowns | 0, at least 1000, 0 | met (0 failures of 59072 checks, 0 unknowns) | none (Icarus) | logic | CI |
+| match_hold (own row): sensed output valid after its edge, less 0.2 ns | at least 0 ns | 0.63 ns (0.87 at tt, 1.31 at ss_cold) | ff_hot | func | CI |
+| logic_failures, logic_checks, logic_reset_unknowns | 0, at least 1000, 0 | met (0 failures of 73589 checks, 0 unknowns) | none (Icarus) | logic | CI |
 
 Every locked row that was met on the schematic is met with the drawn blocks except the 150 MHz
 stretch row, which gates nothing: the drawn match line carries 12 fF of wiring against the 3 fF
 estimate, the receiver's latch nodes 5 to 6 fF that the schematic did not estimate, and the settling
-at ss_cold moved 1.1 ns later. The search power grew by the same wiring and by the wider sense and
-receiver devices that it needed (design notes, "Drawn segment and receiver"). In the layout
-configuration's CI run (`signoff/layout.toml`, SIGNOFF PASS), both drawn blocks are DRC and LVS
-clean, the drawn segment settles 7.41 ns after the edge at ss_cold (own row, at most 7.8 ns), the
-drawn receiver decides every case right at tt, ss_cold and ff_hot (own row), and the planted compare
-gate on the wrong local line fails LVS. The block configuration judges the drawn segment and
-receiver as extracted, so eight of their block budgets (energy of both, the receiver's resolve time,
-its decisions with mismatch at ss_cold, its static current, leakage and input capacitance) are
-missed on the drawings and stand on the pending list with their figures.
+at ss_cold moved 1.1 ns later. The route estimates between blocks cost another 0.6 ns of settling
+at ss_cold, with the sense amplifier's output buffer that they needed. The search power grew by the
+same wiring and by the wider sense and receiver devices that it needed (design notes, "Drawn
+segment and receiver"). In the layout configuration's CI run (`signoff/layout.toml`, SIGNOFF
+OPEN), both drawn blocks are DRC and LVS clean, the drawn receiver decides every case right at tt,
+ss_cold and ff_hot (own row), and the planted compare gate on the wrong local line fails LVS. The
+drawn segment, searched through five drawn receivers, settles 7.97 ns after the edge at ss_cold,
+which misses its own row (at most 7.8 ns) and stands on the pending list. The block configuration
+judges the drawn segment and receiver as extracted, so nine of their block budgets (energy of both,
+the sense amplifier's leakage, the receiver's resolve time, its decisions with mismatch at ss_cold,
+its static current, leakage and input capacitance) are missed on the drawings and stand on the
+pending list with their figures. The planted fault that holds segment two's receiver enable high
+fails the energy ratio row.
 
 The controller is outside the power row. On transistors at tt, with each register group
 clock-gated, it draws 2.54 pJ a search (`ctrl_energy`, 24 back-to-back random searches, synthesised
-netlist without wires or clock tree), against 3.26 pJ for the array with its drawn blocks
-(0.326 mW at 100 MHz), so the whole filter takes about 5.8 pJ a search. The plan's budget for the controller is 1.0 pJ, and that
+netlist without wires or clock tree), against 3.52 pJ for the array with its drawn blocks
+(0.352 mW at 100 MHz), so the whole filter takes about 6.1 pJ a search. The plan's budget for the controller is 1.0 pJ, and that
 figure is still open; it was measured before the core took its reset through a kit buffer (below),
 which does not switch during searches. The core's 105 flip-flops take their reset through a kit
 `sg13g2_buf_8` at the core's input: from the one small gate of the always-on half alone, the release
@@ -107,13 +113,13 @@ their gates.
 
 | Drawn block | Size | Wiring (extracted, the layout configuration's CI run) |
 |---|---|---|
-| cam_segment (5 cells and the mlsa) | 43.36 x 8.54 um | 105 fF |
+| cam_segment (5 cells and the mlsa) | 46.42 x 8.54 um | 110 fF |
 | cell pitch | 6.42 x 8.54 um (54.8 um2) | |
 | sl_receiver | 27.0 x 11.46 um | 58 fF |
 
-The drawn cell is 3.7 times the plan's 15 um2. The 48 segments would take 130 by 137 um, and with
-the receivers, the decoupling and the controller, and without the undrawn drivers, the macro
-projects to about 35,800 um2, twice the flip-flop filter that it replaces; a compact cell is later
+The drawn cell is 3.7 times the plan's 15 um2. The 48 segments take 139 by 137 um, and with the
+receivers, the decoupling and the controller, and without the undrawn drivers, the macro projects
+to about 37,000 um2, twice the flip-flop filter that it replaces; a compact cell is later
 work. `make layout` writes the GDS files under `build/layout/` (they are not kept in the
 repository), and `make layout-plots` redraws `doc/cam_segment.png` and `doc/sl_receiver.png` from
 them.
