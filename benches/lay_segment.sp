@@ -35,14 +35,30 @@ xbbb4 blb4 bit_in vbench 0 sg13g2_buf_1
 * clocks and enables
 .include $ROOT/benches/segment_clocks.inc
 
-* key register outputs, 00000 and then 10110 from 0.45 ns after the edge at 25 ns
-vkey0 key0 0 pwl(0 0 25.4n 0 25.5n {vdd})
-vkey1 key1 0 0
-vkey2 key2 0 pwl(0 0 25.4n 0 25.5n {vdd})
-vkey3 key3 0 pwl(0 0 25.4n 0 25.5n {vdd})
-vkey4 key4 0 0
-vdrven drven 0 {vdd}
-vvddl vddl 0 {vddl}
+* keys through the controller's output buffers and their routes, 00000 and then 10110 from 0.45 ns
+* after the edge at 25 ns
+vkey0 s_key0 0 pwl(0 0 25.4n 0 25.5n {vdd})
+vkey1 s_key1 0 0
+vkey2 s_key2 0 pwl(0 0 25.4n 0 25.5n {vdd})
+vkey3 s_key3 0 pwl(0 0 25.4n 0 25.5n {vdd})
+vkey4 s_key4 0 0
+vdrven s_drven 0 {vdd}
+xbkey0 key0 s_key0 vdd 0 sg13g2_buf_1
+xbkey1 key1 s_key1 vdd 0 sg13g2_buf_1
+xbkey2 key2 s_key2 vdd 0 sg13g2_buf_1
+xbkey3 key3 s_key3 vdd 0 sg13g2_buf_1
+xbkey4 key4 s_key4 vdd 0 sg13g2_buf_1
+xbdrven drven s_drven vdd 0 sg13g2_buf_2
+ckey0 key0 0 7.73f
+ckey1 key1 0 7.73f
+ckey2 key2 0 7.73f
+ckey3 key3 0 7.73f
+ckey4 key4 0 7.73f
+cdrven drven 0 15.46f
+* vddl through its feed, as in the macro
+vvddl vddl_src 0 {vddl}
+rvddl vddl_src vddl_feed 10
+lvddl vddl_feed vddl 1n
 
 * search-line drivers
 .include $ROOT/cells/sl_driver.spice

@@ -437,6 +437,8 @@ Segment bench on the drawn receivers
    local lines then reach 90% about 1.8 ns after the falling clock in this first search after
    enable, because the receiver clock comes 0.42 ns late and each receiver takes 1.35 to 1.45 ns
    from its own edge (1.15 to 1.23 ns in the next search, close to ``lay_receiver``'s 1.22 ns). The
+   keys reach the drivers through kit buffers and their routes. The route loads are typed into the
+   deck from ``wire_lengths`` in the generator, so a change of the floorplan must be copied there. The
    one-bit miss, which rises before the late lines turn it over, now settles last: 7.55 ns after
    the edge on the drawing as it was, and 7.97 ns with the routes and the sense amplifier's output
    buffer, against the 7.8 ns row, which stands on the pending list (6.69 ns at tt). With the five
@@ -546,6 +548,24 @@ Two pgood latches set apart by a pulse on on
    repair does not rely on their order. The always-on half now has 4 flip-flops and leaks
    403 nA at ff_hot (401 nA before). Figures from ``signoff sim`` of ``blk_wake``, ``blk_aon`` and
    the latch alone, single runs.
+
+Sleep bench stopping as vddc ramps with one pgood latch
+   With the always-on half taking the header's pgood as it is, the sleep bench at ss_cold stopped
+   with "timestep too small" at 83.9 ns, as vddc ramped, on node vdd_feed. The same deck with the
+   previous netlist ran through. The deck now holds its step to 0.1 ns, which cost nothing at
+   ss_cold (721 s against 762 s), and every corner runs through (``signoff sim signoff/cam.toml
+   sleep``, all five corners, and the CI run of commit 4509834).
+
+Margin and segment measures on the buffered output
+   With the buffer, a one-bit miss's output can stay low all through evaluation, so three
+   measures that waited for it to rise and fall found nothing. The margin measurement failed "its
+   output never fell" on one sample at ss_cold, and the segment benches' settle and hold measures
+   and the block bench's dynamic trip point came out empty. The margin measurement now fails a
+   word whose output is on the wrong side of half supply 0.1 ns before its capture. The segment
+   benches count an output that never leaves the low band as settled when evaluation starts, the
+   block bench takes its trip point where the NOR stage's ``sensed`` falls, and runs 1.5 ns longer
+   for the buffered output's hold. In a timing run at ss_cold with the kept sizes (``signoff sim``), 28 of 426 missing
+   outputs still rose past half supply.
 
 Operating point at ss_cold
    With vddc floating in sleep, the operating point at ss_cold failed every stepping method and
