@@ -9,7 +9,7 @@ CORNER ?= tt
 RTL = rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv rtl/cam_ctrl_aon.sv rtl/cam_ctrl_core.sv
 GENERATED = cells/cam_array.spice benches/macro_harness.inc benches/margin_column.inc
 
-.PHONY: all rtl generated check-generated lint test func logic signoff clean synth noise-phases crossings layout layout-plots profile
+.PHONY: all rtl generated check-generated lint test func logic signoff clean synth noise-phases crossings error-record layout layout-plots profile
 
 all: rtl generated synth layout
 
@@ -109,6 +109,11 @@ profile: all
 	            $(PYTHON) tools/sim_cost.py phases $$folder/profile_steps.txt || status=1; \
 	            $(PYTHON) tools/sim_cost.py report $$folder/run.log || status=1; \
 	    done; done; done > build/profile/phases.txt 2>&1; cat build/profile/phases.txt; exit $$status
+
+# Outside CI: the error record, 40 searches with supply noise at ss_cold on each of two mismatch
+# samples (about one CPU-hour). The result goes in the records, beside the model's error rate.
+error-record: all
+	$(SIGNOFF) run benches/sweeps/error_record.toml
 
 # Outside CI: each block bench at the crossings of the specification's ranges (about 40 CPU-minutes).
 # Results go in the design notes' crossings record.

@@ -42,7 +42,7 @@ vvddl vddl_src 0 {vddl}
 
 .save v(clk) v(c_match_valid) v(c_match0) v(c_match1) v(c_match2) v(c_match3) v(c_match4) v(c_match5)
 + v(c_match6) v(c_match7) v(c_match8) v(c_match9) v(c_match10) v(c_match11) v(c_match12) v(c_match13)
-+ v(c_match14) v(c_match15) v(vdd_src) v(vddl_src) i(vvdd) i(vvddl) v(vddc)
++ v(c_match14) v(c_match15) v(vdd_src) v(vddl_src) i(vvdd) i(vvddl) v(vddc) v(pgood)
 .tran 0.5n {tstop} 0 0.1n
 
 .control
@@ -54,7 +54,7 @@ let i_vddl = -i(vvddl)
 meas tran vddc_floor_v avg v(vddc) from=60n to=80n
 set wr_singlescale
 set wr_vecnames
-wrdata waves.txt v(clk) v(c_match_valid) v(c_match0) v(c_match1) v(c_match2) v(c_match3) v(c_match4) v(c_match5) v(c_match6) v(c_match7) v(c_match8) v(c_match9) v(c_match10) v(c_match11) v(c_match12) v(c_match13) v(c_match14) v(c_match15) v(vdd_src) v(vddl_src) i_vdd i_vddl v(vddc)
+wrdata waves.txt v(clk) v(c_match_valid) v(c_match0) v(c_match1) v(c_match2) v(c_match3) v(c_match4) v(c_match5) v(c_match6) v(c_match7) v(c_match8) v(c_match9) v(c_match10) v(c_match11) v(c_match12) v(c_match13) v(c_match14) v(c_match15) v(vdd_src) v(vddl_src) i_vdd i_vddl v(vddc) v(pgood)
 
 * stored bits, read at the end of the run
 let t_read = time[length(time) - 1]

@@ -11,6 +11,7 @@ BITS = 15
 SEGMENT_BITS = 5
 SEGMENTS = 3
 EDGE = "100p"
+RECORD_SEARCHES = 40
 
 # named seeds, one a bench
 SEEDS = {
@@ -21,6 +22,7 @@ SEEDS = {
     "power": 1605,
     "ratio": 1606,
     "sleep": 1607,
+    "record": 1608,
 }
 
 # Latch nodes of one cell inside the array and inside the margin column. The column's segments are
@@ -280,6 +282,20 @@ def case_noise(rng, seed):
     return timeline, pattern, searches, pattern, {}
 
 
+def case_record(rng, seed):
+    """The error record outside CI: the noise bench's kind of key, for as many searches as about half
+    an hour of one core simulates at ss_cold, on each of two mismatch samples."""
+    pattern = grouped_pattern(rng)
+    timeline = Timeline()
+    startup(timeline)
+    searches = []
+    for _ in range(RECORD_SEARCHES):
+        key = flipped(rng, pattern[rng.randrange(WORDS)], rng.randrange(4))
+        searches.append(search_record(timeline, pattern, key))
+    drain(timeline)
+    return timeline, pattern, searches, pattern, {}
+
+
 def case_power(rng, seed):
     pattern = [rng.randrange(1 << BITS) for _ in range(WORDS)]
     timeline = Timeline()
@@ -366,6 +382,7 @@ CASES = {
     "power": case_power,
     "ratio": case_ratio,
     "sleep": case_sleep,
+    "record": case_record,
 }
 
 
