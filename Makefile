@@ -9,7 +9,7 @@ CORNER ?= tt
 RTL = rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv rtl/cam_ctrl_aon.sv rtl/cam_ctrl_core.sv
 GENERATED = cells/cam_array.spice benches/macro_harness.inc benches/margin_column.inc
 
-.PHONY: all rtl generated check-generated lint test func logic signoff clean synth noise-phases crossings error-record layout layout-plots profile
+.PHONY: all rtl generated check-generated lint test func logic signoff clean synth noise-phases crossings error-record layout layout-plots profile flow flow-report
 
 all: rtl generated synth layout
 
@@ -46,8 +46,8 @@ check-generated:
 	$(PYTHON) tools/cases.py build/generated/cases
 	$(PYTHON) tools/ctrl_cases.py build/generated/cases
 	for file in $(GENERATED); do cmp $$file build/generated/$$file || exit 1; done
-	# the converter's test netlists are written by hand
-	diff -r -x 'netlist_*' tests/cases build/generated/cases
+	# the converter's test netlists and the flow report's inputs are written by hand
+	diff -r -x 'netlist_*' -x 'flow_*' tests/cases build/generated/cases
 
 lint:
 	verilator --lint-only -Wall --top-module cam_ctrl_aon rtl/cam_ctrl_aon.sv
@@ -132,3 +132,30 @@ build/synth/sleep_harness.inc: build/synth/cam_ctrl_core.spice build/synth/cam_c
 
 build/synth/%.spice: $(SYNTH_SOURCES) flow/config.mk flow/constraint.sdc flow/synth.sh tools/netlist_spice.py
 	flow/synth.sh $* $(SYNTH_SOURCES)
+
+# controller through the stock flow to 6_final, both halves side by side (flow/run.sh)
+FLOW_HOME ?= /opt/orfs/flow
+FLOW_WORK = build/flow
+FLOW_MODULES = cam_ctrl_core cam_ctrl_aon
+FLOW_CORNERS = slow fast
+FLOW_REPORTS = $(FLOW_WORK)/reports/ihp-sg13g2
+FLOW_LOGS = $(FLOW_WORK)/logs/ihp-sg13g2
+
+flow: $(FLOW_WORK)/routed
+
+$(FLOW_WORK)/routed: rtl/cam_ctrl_core.sv rtl/cam_ctrl_aon.sv flow/run.sh flow/route.mk flow/cam_ctrl.sdc \
+        flow/make_tracks.tcl flow/fastroute.tcl flow/keep_cells.tcl
+	FLOW_HOME=$(FLOW_HOME) flow/run.sh >&2
+
+# routed figures: OpenSTA at each Liberty corner, one loaded at a time, with a 5% derate
+flow-report: flow
+	rm -rf $(FLOW_WORK)/sta && mkdir -p $(FLOW_WORK)/sta
+	for module in $(FLOW_MODULES); do for corner in $(FLOW_CORNERS); do \
+	    MODULE=$$module CORNER=$$corner WORK=$(FLOW_WORK) FLOW_HOME=$(FLOW_HOME) \
+	        openroad -exit -no_init -no_splash -threads 1 flow/sta.tcl > $(FLOW_WORK)/sta/$$module.$$corner.log 2>&1 \
+	        || { echo "timing of $$module at $$corner failed: $(FLOW_WORK)/sta/$$module.$$corner.log" >&2; exit 1; }; \
+	done; done
+	$(PYTHON) tools/flow_report.py \
+	    $(foreach module,$(FLOW_MODULES),--drc $(module)=$(FLOW_REPORTS)/$(module)/base/5_route_drc.rpt \
+	        --route-log $(module)=$(FLOW_LOGS)/$(module)/base/5_2_route.log \
+	        $(foreach corner,$(FLOW_CORNERS),--sta $(module):$(corner)=$(FLOW_WORK)/sta/$(module).$(corner).log))
