@@ -405,6 +405,17 @@ class EnergyTest(unittest.TestCase):
         waves = self.waves(burst(100e-6, 40e-6), lambda time: 0.0)
         self.assertAlmostEqual(measure.energy_ratio(waves, case, VDD)[2], 2.50, delta=0.1)
 
+    def test_record_needs_the_supply_currents(self):
+        edges = list(range(1, 11))
+        columns = {"v(clk)": lambda time: clock_level(time, edges), "v(c_match_valid)": lambda time: 0.0}
+        columns.update({f"v(c_match{word})": lambda time: 0.0 for word in range(16)})
+        build(columns, 11 * TCLK, self.path)
+        case = {"clocked_edges": edges, "window_edges": [2, 8], "searches": []}
+        waves = measure.read_waves(self.path)
+        self.assertEqual(measure.check_matches(waves, case, VDD)[:2], (0, 0))
+        with self.assertRaises(measure.MeasureError):
+            measure.figures("record", waves, case, VDD, TCLK)
+
     def test_sleep_current(self):
         waves = self.waves(lambda time: 1.5e-6 if time > 5 * TCLK else 1e-3, lambda time: 0.5e-6)
         case = {"asleep_window_periods": [6.0, 8.0]}

@@ -293,7 +293,8 @@ def case_record(rng, seed):
         key = flipped(rng, pattern[rng.randrange(WORDS)], rng.randrange(4))
         searches.append(search_record(timeline, pattern, key))
     drain(timeline)
-    return timeline, pattern, searches, pattern, {}
+    first = searches[0]["edge"]
+    return timeline, pattern, searches, pattern, {"window_edges": [first + 3, first + RECORD_SEARCHES]}
 
 
 def case_power(rng, seed):

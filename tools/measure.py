@@ -394,6 +394,10 @@ def figures(kind, waves, case, vdd, tclk, latches=None, trips=None):
         return {"settle_margin_ns": settle * 1e9, "hold_ns": hold * 1e9, "hold_margin_ns": (hold - CAPTURE_HOLD) * 1e9}
     if kind == "margin":
         return {"margin_mv": sense_margin(waves, case, vdd, read_trips(trips)) * 1e3}
+    if kind == "record":
+        # The power beside the counts shows that each mismatch sample is a circuit of its own.
+        wrong, checked, _ = check_matches(waves, case, vdd)
+        return {"wrong_bits": wrong, "checked_bits": checked, "power_mw": search_power(waves, case, vdd) * 1e3}
     if kind == "power":
         return {"power_mw": search_power(waves, case, vdd) * 1e3}
     if kind == "ratio":
@@ -404,7 +408,7 @@ def figures(kind, waves, case, vdd, tclk, latches=None, trips=None):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
-    parser.add_argument("kind", choices=["match", "func", "timing", "margin", "power", "ratio"])
+    parser.add_argument("kind", choices=["match", "func", "timing", "margin", "power", "ratio", "record"])
     parser.add_argument("case", type=Path, help="expected results written by tools/cases.py")
     parser.add_argument("--waves", type=Path, help="default: $SIGNOFF_DIR/waves.txt")
     parser.add_argument("--latches", type=Path, help=f"stored latch levels (default: {LATCH_FILE} beside the waves)")
