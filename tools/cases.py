@@ -292,9 +292,10 @@ def case_record(rng, seed):
     for _ in range(RECORD_SEARCHES):
         key = flipped(rng, pattern[rng.randrange(WORDS)], rng.randrange(4))
         searches.append(search_record(timeline, pattern, key))
-    drain(timeline)
-    first = searches[0]["edge"]
-    return timeline, pattern, searches, pattern, {"window_edges": [first + 3, first + RECORD_SEARCHES]}
+    drain(timeline, 4)
+    # The power window runs on to the edge after the last vector, so the run covers its sampling.
+    first, last = searches[0]["edge"], searches[-1]["edge"]
+    return timeline, pattern, searches, pattern, {"window_edges": [first + 3, last + searches[-1]["latency"] + 1]}
 
 
 def case_power(rng, seed):
