@@ -3,9 +3,9 @@ Runs outside CI
 
 These runs are kept out of CI because of their cost. Each is a make target, and its results,
 misses included, are kept here. Figures are from the schematic unless a section says that they
-come from the drawn segment and receiver as extracted. Every run here predates the route estimates
-between blocks and the sense amplifier's output buffer (design notes, "Floorplan and wire
-estimates"), and none has been rerun with them yet.
+come from the drawn segment and receiver as extracted. Every run here but the error record predates
+the route estimates between blocks and the sense amplifier's output buffer (design notes,
+"Floorplan and wire estimates"), and none of those has been rerun with them yet.
 
 Crossings
 ---------
@@ -262,3 +262,40 @@ bench's trapezoidal integration (``make noise-phases`` at commit 3c08997, all ei
 beside the crossings): 0 wrong bits of 384 at each of the four phases at ss_cold and at ff_hot.
 Again no phase is worse by this figure, so the CI bench keeps the evaluate edge (0.5). The spec
 group took 1052 s of wall time.
+
+Error record
+------------
+
+``make error-record`` (``benches/sweeps/error_record.toml``) runs the whole macro at ss_cold with the
+noise bench's 100 mV square wave on the supply, on two mismatch samples, each with 40 searches of
+the noise bench's kind (a stored word with 0 to 3 bits flipped) against a preloaded pattern. The
+case comes from ``tools/cases.py`` with seed 1608. The sample's search power is printed beside the
+counts to show that the two samples are different circuits.
+
+Run at commit f521459 on the drawn segment and receiver as extracted, with the controller as RTL:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Wrong match bits
+     - Bits compared
+     - Search power (mW)
+     - Transient (s)
+   * - ss_cold sample 1
+     - 0
+     - 640
+     - 0.348238
+     - 1169
+   * - ss_cold sample 2
+     - 0
+     - 640
+     - 0.348484
+     - 1164
+
+So 0 wrong bits among 1280 over 80 searches at the slow corner with supply noise and mismatch,
+in about 39 CPU-minutes (fewer searches than an hour of one core would have allowed, because each
+run took 20 minutes against the 30 expected). The model gives 9.4e-224 wrong bits over 1e9 random
+searches at ss_cold (``model_errors``, a single ``signoff sim`` run), so both say no wrong bit. A
+record this short can only show that the transistors do not contradict the model: at the model's
+rate no wrong bit would appear in any run that fits in CI or outside it.
