@@ -9,9 +9,9 @@ CORNER ?= tt
 RTL = rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv rtl/cam_ctrl_aon.sv rtl/cam_ctrl_core.sv
 GENERATED = cells/cam_array.spice benches/macro_harness.inc benches/margin_column.inc
 
-.PHONY: all rtl generated check-generated lint test func logic signoff clean synth noise-phases crossings error-record layout layout-plots profile flow flow-report
+.PHONY: all rtl generated check-generated lint test func logic signoff clean synth noise-phases crossings error-record layout layout-plots profile flow flow-report flow-spice
 
-all: rtl generated synth layout
+all: rtl generated synth flow-spice layout
 
 # controller for ngspice's d_cosim, through Verilator
 # vlnggen takes the base name of its first .v source for the library and wants no header files in
@@ -120,15 +120,13 @@ error-record: all
 crossings:
 	$(SIGNOFF) run benches/sweeps/crossings.toml
 
-# controller in kit cells: each half a design of its own, then SPICE and the sleep bench's harness
-# cam_ctrl, the two halves in one netlist, is for the controller energy bench
+# controller in kit cells, each half a design of its own, then SPICE
+# cam_ctrl, the two halves in one netlist, is for the controller energy bench, and the always-on
+# half alone for its block benches. The sleep bench takes the routed halves (flow-spice).
 SYNTH_MODULES ?= cam_ctrl_core cam_ctrl_aon cam_ctrl
 SYNTH_SOURCES ?= rtl/cam_ctrl.sv rtl/cam_ctrl_core.sv rtl/cam_ctrl_aon.sv
 
-synth: build/synth/sleep_harness.inc build/synth/cam_ctrl.spice
-
-build/synth/sleep_harness.inc: build/synth/cam_ctrl_core.spice build/synth/cam_ctrl_aon.spice tools/gen_netlists.py
-	$(PYTHON) tools/gen_netlists.py --sleep-harness build/synth
+synth: $(SYNTH_MODULES:%=build/synth/%.spice)
 
 build/synth/%.spice: $(SYNTH_SOURCES) flow/config.mk flow/constraint.sdc flow/synth.sh tools/netlist_spice.py
 	flow/synth.sh $* $(SYNTH_SOURCES)
@@ -146,6 +144,17 @@ flow: $(FLOW_WORK)/routed
 $(FLOW_WORK)/routed: rtl/cam_ctrl_core.sv rtl/cam_ctrl_aon.sv flow/run.sh flow/route.mk flow/cam_ctrl.sdc \
         flow/make_tracks.tcl flow/fastroute.tcl flow/keep_cells.tcl
 	FLOW_HOME=$(FLOW_HOME) flow/run.sh >&2
+
+# the routed halves in SPICE, with their clock trees and without wires, and the sleep bench's harness
+FLOW_RESULTS = $(FLOW_WORK)/results/ihp-sg13g2
+
+flow-spice: $(FLOW_WORK)/sleep_harness.inc
+
+$(FLOW_WORK)/sleep_harness.inc: $(FLOW_MODULES:%=$(FLOW_WORK)/%.spice) tools/gen_netlists.py
+	$(PYTHON) tools/gen_netlists.py --sleep-harness $(FLOW_WORK)
+
+$(FLOW_WORK)/%.spice: $(FLOW_WORK)/routed tools/netlist_spice.py
+	$(PYTHON) tools/netlist_spice.py --top $* $(FLOW_RESULTS)/$*/base/6_final.v $@
 
 # routed figures: OpenSTA at each Liberty corner, one loaded at a time, with a 5% derate
 flow-report: flow

@@ -8,10 +8,11 @@ cam16x15 sleep: asleep from reset with the controller rail at its floor, then a 
 vvdd vdd_src 0 {vdd}
 vvddl vddl_src 0 {vddl}
 
-* Both controller halves run here as synthesised kit cells on transistors, with the header. The
-* operating point is taken asleep in reset with the header off, and vddc is preset to its DC floor,
-* where the header's leakage meets the dead core's. The floors are those of this deck's operating point
-* with vddc free: ss_cold 57.0 mV, sf_cold 49.2 mV, tt 11.2 mV, fs_hot 8.56 mV, ff_hot 8.26 mV.
+* Both controller halves run here as routed kit cells on transistors (clock trees, no wires), with
+* the header. The operating point is taken asleep in reset with the header off, and vddc is preset to
+* its DC floor, where the header's leakage meets the dead core's. The floors are those of this deck's
+* operating point with vddc free, found with the synthesised core (the routed core's own floor came to
+* 5.99 mV at ff_hot and 56.3 mV at ss_cold): ss_cold 57.0 mV, sf_cold 49.2 mV, tt 11.2 mV, fs_hot 8.56 mV, ff_hot 8.26 mV.
 * With vddc free, that operating point took about 20 CPU-minutes at ss_cold, against under 3 with
 * the preset. sf_cold and fs_hot take the preset of their supply; the deck prints the floor it sees
 * (vddc_floor_v, averaged over the current window).
@@ -33,9 +34,9 @@ vvddl vddl_src 0 {vddl}
 .option method=trap trtol=1
 
 .include $ROOT/cells/cam_array.spice
-.include $ROOT/build/synth/cam_ctrl_core.spice
-.include $ROOT/build/synth/cam_ctrl_aon.spice
-.include $ROOT/build/synth/sleep_harness.inc
+.include $ROOT/build/flow/cam_ctrl_core.spice
+.include $ROOT/build/flow/cam_ctrl_aon.spice
+.include $ROOT/build/flow/sleep_harness.inc
 .include $ROOT/tests/cases/sleep.stim.sp
 .include $ROOT/tests/cases/sleep.ic.sp
 .include $ROOT/tests/cases/sleep.latches.sp

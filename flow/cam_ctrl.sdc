@@ -20,6 +20,7 @@ if {[llength [get_ports -quiet core_rst_n]] > 0} {
   set user_inputs [cam_ports {rst_n sleep pgood}]
   set user_outputs [cam_ports {match* ready asleep on}]
   set half_inputs [cam_ports {core_busy core_match*}]
+  set half_input_min 0.35
   set half_outputs [cam_ports {core_rst_n accept}]
   set_output_delay -clock clk -max [expr {$clk_period - 1.0}] [get_ports awake]
   set_output_delay -clock clk -min 0.0 [get_ports awake]
@@ -31,6 +32,7 @@ if {[llength [get_ports -quiet core_rst_n]] > 0} {
   set user_inputs [cam_ports {search key* force_all write addr* data*}]
   set user_outputs {}
   set half_inputs [cam_ports {rst_n accept}]
+  set half_input_min 0.0
   set_input_delay -clock clk -max 1.0 [get_ports awake]
   set_input_delay -clock clk -min 0.0 [get_ports awake]
   set_input_delay -clock clk -max 2.0 [get_ports run]
@@ -82,8 +84,11 @@ if {[llength $word_lines] > 0} {
 # user ports
 # A fifth of the period outside the macro on every user input and output. The header's on goes with
 # them, because sleep reaches it through gates and the header has no clock of its own.
+# The earliest change of a user input is that of a register of the user's on clk, a kit
+# sg13g2_dfrbpq_1 and the sg13g2_buf_1 that drives the pin in the benches: 0.143 ns at the fast
+# corner in OpenSTA. The benches themselves change the inputs half a period after the edge.
 set_input_delay -clock clk -max [expr {$clk_period * 0.2}] $user_inputs
-set_input_delay -clock clk -min 0.0 $user_inputs
+set_input_delay -clock clk -min 0.14 $user_inputs
 if {[llength $user_outputs] > 0} {
   set_output_delay -clock clk -max [expr {$clk_period * 0.2}] $user_outputs
   set_output_delay -clock clk -min 0.0 $user_outputs
@@ -95,11 +100,22 @@ if {[llength $user_outputs] > 0} {
 # side. awake and run are the exceptions, set above: they come from the always-on half's sleep
 # register, and awake gates en2 and en3, which must be at the array by 2 ns. So awake must leave the
 # always-on half by 1.0 ns, and run by the 2 ns that the array asks of it anyway.
+# core_busy and core_match leave registers behind the core's own clock tree. In the routed core at
+# the fast corner (make flow-report's timing, with the derate) the earliest of them is at its pin
+# 0.40 ns after the edge, so the always-on half takes them from 0.35 ns.
 set_input_delay -clock clk -max [expr {$clk_period * 0.5}] $half_inputs
-set_input_delay -clock clk -min 0.0 $half_inputs
+set_input_delay -clock clk -min $half_input_min $half_inputs
 set_output_delay -clock clk -max [expr {$clk_period * 0.5}] $half_outputs
 set_output_delay -clock clk -min 0.0 $half_outputs
 set_load 0.01 $half_outputs
+
+# asynchronous inputs of the always-on half
+# rst_n reaches only the reset pins of the two-register synchroniser, which is there to take a release
+# at any time. pgood comes from the header's latch, which follows on and not clk. The wake rests on
+# pgood settling before the first edge, which t_wake in the datasheet ensures, so no edge can time it.
+if {[llength [get_ports -quiet core_rst_n]] > 0} {
+  set_false_path -from [get_ports {rst_n pgood}]
+}
 
 set_timing_derate -early 0.95
 set_timing_derate -late 1.05

@@ -23,6 +23,12 @@ export FILL_CELLS = sg13g2_fill_1 sg13g2_fill_2
 # The floorplan's buffer removal would take out the reset buffer and the hold delay cells.
 export PRE_FLOORPLAN_TCL = $(dir $(DESIGN_CONFIG))keep_cells.tcl
 
+# Every port of the always-on half stays inside the macro, so its 47 port buffers would only add
+# leakage on vdd through sleep.
+ifeq ($(MODULE),cam_ctrl_aon)
+export DONT_BUFFER_PORTS = 1
+endif
+
 # repair at both Liberty corners
 export CORNERS = slow fast
 export HOLD_SLACK_MARGIN = 0.1
