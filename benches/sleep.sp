@@ -11,7 +11,7 @@ vvddl vddl_src 0 {vddl}
 * Both controller halves run here as routed kit cells on transistors (clock trees, no wires), with
 * the header. The operating point is taken asleep in reset with the header off, and vddc is preset to
 * its DC floor, where the header's leakage meets the dead core's. The floors are those of this deck's
-* operating point with vddc free, found with the synthesised core (the routed core's own floor came to
+* operating point with vddc free, found with the synthesised core (with the routed core the deck prints
 * 5.99 mV at ff_hot and 56.3 mV at ss_cold): ss_cold 57.0 mV, sf_cold 49.2 mV, tt 11.2 mV, fs_hot 8.56 mV, ff_hot 8.26 mV.
 * With vddc free, that operating point took about 20 CPU-minutes at ss_cold, against under 3 with
 * the preset. sf_cold and fs_hot take the preset of their supply; the deck prints the floor it sees
