@@ -9,7 +9,7 @@ CORNER ?= tt
 RTL = rtl/cam_ctrl_cosim.sv rtl/cam_ctrl.sv rtl/cam_ctrl_aon.sv rtl/cam_ctrl_core.sv
 GENERATED = cells/cam_array.spice benches/macro_harness.inc benches/margin_column.inc
 
-.PHONY: all rtl generated check-generated lint test func logic signoff clean synth noise-phases crossings error-record layout layout-plots profile flow flow-report flow-spice
+.PHONY: all rtl generated check-generated lint test func logic signoff clean synth noise-phases crossings error-record energy-record layout layout-plots profile flow flow-report flow-spice
 
 all: rtl generated synth flow-spice layout
 
@@ -114,6 +114,11 @@ profile: all
 # samples (about one CPU-hour). The result goes in the records, beside the model's error rate.
 error-record: all
 	$(SIGNOFF) run benches/sweeps/error_record.toml
+
+# Outside CI: the model's energy per search against the macro's at tt for 0, 4, 8 and 16 words that
+# match segment one (about half a CPU-hour). The result goes in the records.
+energy-record: all
+	$(SIGNOFF) run benches/sweeps/energy_record.toml
 
 # Outside CI: each block bench at the crossings of the specification's ranges (about 40 CPU-minutes).
 # Results go in the design notes' crossings record.

@@ -21,7 +21,8 @@ route() {
         rm -rf "$work/$folder/ihp-sg13g2/$module"
     done
     start=$(date +%s)
-    if make -f "$flow_home/Makefile" DESIGN_CONFIG="$root/flow/route.mk" WORK_HOME="$work" \
+    # The stock Makefile is not safe under parallel jobs, so an outer make's job server is not passed on.
+    if env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -f "$flow_home/Makefile" DESIGN_CONFIG="$root/flow/route.mk" WORK_HOME="$work" \
         MODULE="$module" SOURCES="$sources" UTILIZATION="$utilization" NUM_CORES="$threads" \
         finish > "$work/$module.log" 2>&1; then
         echo "$module: routed in $(( $(date +%s) - start )) s"

@@ -258,9 +258,9 @@ def plot_energy(build, doc, plt):
     except OSError as error:
         raise DatasheetError(f"{log}: {error.strerror}") from None
     events = {}
-    for name, value in re.findall(r"^model_energy\.event_(\w+)_pj = (\S+)$", text, re.MULTILINE):
+    for name, value in re.findall(r"^(?:model_energy\.)?event_(\w+)_pj = (\S+)$", text, re.MULTILINE):
         events[name] = float(value)
-    totals = dict(re.findall(r"^model_energy\.(model_pj|transistor_pj) = (\S+)$", text, re.MULTILINE))
+    totals = dict(re.findall(r"^(?:model_energy\.)?(model_pj|transistor_pj) = (\S+)$", text, re.MULTILINE))
     if not events or set(totals) != {"model_pj", "transistor_pj"}:
         raise DatasheetError(f"{log}: no per-event energies or totals")
     figure, axes = plt.subplots(figsize=(6, 2.8))
