@@ -299,3 +299,30 @@ run took 20 minutes against the 30 expected). The model gives 9.4e-224 wrong bit
 searches at ss_cold (``model_errors``, a single ``signoff sim`` run), so both say no wrong bit. A
 record this short can only show that the transistors do not contradict the model: at the model's
 rate no wrong bit would appear in any run that fits in CI or outside it.
+
+Energy record
+-------------
+
+``make energy-record`` (``benches/sweeps/energy_record.toml``) sets the model's energy per search
+against the whole macro's at tt for 0, 4, 8 and 16 stored words that share segment one with every
+key. Each stream is ten back-to-back searches from the wake edge (``model/energy_record.py``, seeds
+1622 plus the number of matching words). The other stored words and the keys' segments two and three
+are random. The model takes its event energies from the same block runs as the ``model_energy``
+bench, and the transistor figure comes from both supply sources over the nine cycles after the wake.
+
+Run at commit 4577196 on the drawn segment and receiver as extracted, with the controller as RTL
+(SIGNOFF PASS, 793 s of wall time with two runs at a time):
+
+==========================  ==========  ================  =========
+Words matching segment one  Model (pJ)  Transistors (pJ)  Agreement
+==========================  ==========  ================  =========
+0                           2.265       2.435             7.0%
+4                           3.598       3.768             4.5%
+8                           4.173       4.412             5.4%
+16                          5.452       5.691             4.2%
+==========================  ==========  ================  =========
+
+The energy grows by about 0.2 pJ a search for each word that matches segment one, since each such
+word enables its segment two and its receivers. The model reads low by 0.17 to 0.24 pJ a search in
+every stream, close to a constant, so the missing part does not scale with the segments that run.
+Which event it belongs to has not been traced.
