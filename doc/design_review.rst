@@ -48,8 +48,8 @@ Cases 27 to 39 came from a review of the design with the drawn segment and recei
      - The outer clock stops in sleep, and the controller is the first lever. A kit
        ``sg13g2_dfrbp_1`` leaks 31 nA at ff_hot on transistors (``blk_flop``), three times the
        plan's figure, so 100 flip-flops alone would draw 3.1 uA.
-     - sleep bench (clock stopped); ``blocks:flop_leak``. The synthesised controller in the sleep
-       bench is not built yet and is listed.
+     - sleep bench (clock stopped), which runs both controller halves as routed by the flow, with
+       their clock trees.
    * - 5
      - A latch clock gate enabled by a register clocked on the edge it gates loses the first
        precharge after wake and the segment-two precharge after a cycle without a hit.
@@ -111,8 +111,9 @@ Cases 27 to 39 came from a review of the design with the drawn segment and recei
      - serious
      - The hold of the sensed outputs is measured at every corner and must leave the controller
        0.2 ns. The flow's input delay on ``m1`` to ``m3`` will be set from the smallest figure.
-     - ``match_hold`` row (timing bench at every corner); ``blocks:segment_hold``. The flow is not
-       built yet and is listed.
+     - ``match_hold`` row (timing bench at every corner); ``blocks:segment_hold``; the flow's hold
+       slack (``flow_hold_slack``), with m1 to m3 taking 0.63 ns, the match_hold figure, as their min
+       input delay.
    * - 14
      - A write and a search on the same edge are both taken. The word line then opens while
        segment one evaluates, and the word matches neither its old nor its new data.
@@ -208,7 +209,8 @@ design now covers them.
      - moderate
      - Both halves are synthesised as separate designs on stock VDD and VSS; the sleep harness ties
        the core's supply to vddc.
-     - ``make synth``; the routed flow is not built yet and is listed.
+     - ``make synth``; ``make flow`` routes each half on its own with stock VDD and VSS, judged by the
+       flow bench.
    * - 25
      - vdd rings near 2.2 GHz after every edge (1 nH against undamped MIM), and ngspice follows it
        in 40 ps steps.
@@ -234,7 +236,8 @@ design now covers them.
      - serious
      - The model's energy split must name where it goes, net by net; the compact cell then takes
        out the miss pulse.
-     - none yet; the model's energy bench at every corner.
+     - the model's energy bench at every corner splits each search by event (``model_energy``,
+       ``event_*_pj``), by event and not yet net by net.
    * - 29
      - The 150 MHz stretch row, met on the schematic (1.92 ns), is missed with the drawn blocks
        (0.76 ns at ss_cold) and was not on the pending list.
