@@ -110,7 +110,7 @@ Cases 27 to 39 came from a review of the design with the drawn segment and recei
        so they could capture a zero.
      - serious
      - The hold of the sensed outputs is measured at every corner and must leave the controller
-       0.2 ns. The flow's input delay on ``m1`` to ``m3`` will be set from the smallest figure.
+       0.2 ns. The flow's input delay on ``m1`` to ``m3`` is set from the smallest figure.
      - ``match_hold`` row (timing bench at every corner); ``blocks:segment_hold``; the flow's hold
        slack (``flow_hold_slack``), with m1 to m3 taking 0.63 ns, the match_hold figure, as their min
        input delay.

@@ -4,7 +4,6 @@
 import os
 import random
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -12,7 +11,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 sys.path.insert(0, str(ROOT / "tools"))
-from model import energy  # noqa: E402
+from model import energy, ngspice  # noqa: E402
+from model.ngspice import BenchError, check_log, environment  # noqa: E402,F401
 import cases  # noqa: E402
 import measure  # noqa: E402
 
@@ -60,17 +60,6 @@ CLOCK_CYCLES = [0, 1, 1, 0, 0]
 
 COLUMN_RAILS = ("segment", "enable", "precharge", "key", "driver", "driver_low", "receiver", "writer")
 CLOCK_RAILS = ("clock", "rxen1", "rxen2", "rxen3")
-
-
-class BenchError(Exception):
-    pass
-
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; the bench runs under signoff")
-    return value
 
 
 # wire estimates
@@ -382,32 +371,8 @@ def reference_deck(header, netlist, folder, timeline, pattern, searches, seed):
 # runs
 
 def run_deck(folder, text):
-    """Runs one deck in its own folder; returns its waveform file and CPU seconds, or raises on any failure."""
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "run.sp"
-    deck.write_text(text)
-    (folder / WAVES).unlink(missing_ok=True)
-    log = folder / "run.log"
-    with open(log, "w") as output:
-        process = subprocess.Popen(["ngspice", "-b", str(deck)], cwd=folder, stdout=output, stderr=subprocess.STDOUT)
-        _, status, usage = os.wait4(process.pid, 0)
-        process.returncode = os.waitstatus_to_exitcode(status)
-    check_log(log, process.returncode)
-    waves = folder / WAVES
-    if not waves.is_file():
-        raise BenchError(f"ngspice wrote no {WAVES} in {folder}")
-    return waves, usage.ru_utime + usage.ru_stime
-
-
-def check_log(log, returncode):
-    if returncode != 0:
-        raise BenchError(f"ngspice exited with {returncode}; see {log}")
-    text = Path(log).read_text(errors="replace")
-    for pattern in (r"^\s*Error\b", r"simulation\(s\) aborted", r"doAnalyses", r"no such vector",
-                    r"timestep too small", r"unknown subckt"):
-        found = re.search(pattern, text, re.I | re.M)
-        if found:
-            raise BenchError(f"ngspice reported {found.group(0).strip()!r} in {log}")
+    """Runs one deck in its own folder; returns its waveform file and CPU seconds."""
+    return ngspice.run(folder, text, WAVES)
 
 
 def cycle_energies(waves, rails, voltages, cycles):

@@ -5,13 +5,13 @@ import math
 import os
 import re
 import resource
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
-from model import errors  # noqa: E402
+from model import errors, ngspice  # noqa: E402
+from model.ngspice import BenchError, environment  # noqa: E402
 
 BENCH = "model_errors"
 
@@ -46,19 +46,6 @@ WORKERS = 2
 KIT_CELLS = "$PDK_ROOT/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 BENCH_CELLS = ("sg13g2_buf_1", "sg13g2_buf_2", "sg13g2_buf_4", "sg13g2_and2_1", "sg13g2_inv_1")
 RESULTS = "results.txt"
-
-
-class BenchError(Exception):
-    pass
-
-
-# environment
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; the bench runs under signoff")
-    return value
 
 
 def mismatch_header(text, seed):
@@ -285,23 +272,8 @@ def noise_deck(header, netlist, cells, names):
 # runs
 
 def run_deck(folder, deck_text):
-    """Runs one deck in its own folder and returns its results file, or raises on any failure."""
-    folder.mkdir(parents=True, exist_ok=True)
-    deck = folder / "run.sp"
-    deck.write_text(deck_text)
-    log = folder / "run.log"
-    (folder / RESULTS).unlink(missing_ok=True)
-    with open(log, "w") as output:
-        process = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, stdout=output,
-                                 stderr=subprocess.STDOUT)
-    if process.returncode != 0:
-        raise BenchError(f"ngspice exited with {process.returncode} in {folder}; see {log}")
-    text = log.read_text(errors="replace")
-    for pattern in (r"^\s*Error\b", r"simulation\(s\) aborted", r"doAnalyses", r"no such vector"):
-        found = re.search(pattern, text, re.I | re.M)
-        if found:
-            raise BenchError(f"ngspice reported {found.group(0).strip()!r} in {log}")
-    return folder / RESULTS
+    """Runs one deck in its own folder and returns its results file."""
+    return ngspice.run(folder, deck_text, RESULTS)[0]
 
 
 def read_results(path, names):
