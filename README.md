@@ -128,15 +128,53 @@ them.
 
 ![drawn receiver](doc/sl_receiver.png)
 
+## Model
+
+`model/` is Python that gives the two figures a transistor run of the macro cannot reach. The energy
+per search (`model/energy.py`) is a sum of events counted through the pipeline from the key stream
+and the stored words (global-line toggles, receiver evaluations, match-line precharge and sensing per
+enabled word and segment, the array and column clocks, enable edges, writes and idle terms). Each
+event's energy comes from block runs at the bench's corner, and the bench `model_energy` sets the sum
+against a ten-search transistor run of the whole macro on its own key stream (doc/model_energy.rst).
+The wrong-bit rate (`model/errors.py`) comes from the sensing margin's mean and spread over eight
+mismatch samples of the drawn segment, its loss to the supply step of the noise row, and an estimate
+of the sense path's device noise from `.noise`, projected over a random record of 1e6 searches (seed
+1615) to wrong bits per 1e9 searches (doc/model.rst). Every figure either bench prints is a model
+figure.
+
+## Controller flow
+
+`make flow` runs both controller halves through the kit's stock OpenROAD flow to routed netlists
+(`flow/run.sh`, `flow/route.mk`), each on stock VDD and VSS, under `flow/cam_ctrl.sdc`. Its input
+delays on the match inputs come from the timing bench's settle and hold figures, and its output
+delays from what the array needs of the key and the enables. `make flow-report` times both routed
+halves in OpenSTA at the slow and fast corners with a 5% derate, which the command bench `flow`
+prints. The sleep bench simulates the routed halves, with their clock trees, as SPICE
+(`make flow-spice`). The flow's own `make lvs` fails as installed and is not used (doc/flow.rst).
+
+## Records
+
+Runs too long for CI are make targets whose results are kept in doc/records.rst, failures too:
+`make error-record` (40 searches with supply noise at ss_cold on two mismatch samples),
+`make energy-record` (the model's energy per search against the macro's for 0, 4, 8 and 16 words
+matching segment one), `make crossings` and `make noise-phases`.
+
+## Datasheet
+
+doc/datasheet.rst holds the pins, the search, write, force, sleep and wake sequences with their
+timing, every row at every corner from the last CI run, and the main curves.
+`tools/datasheet.py` writes its electrical table and its plots from a CI run's `build/signoff`.
+
 ## Use
 
 The project needs these tools on the machine: `signoff` (the sign-off command), ngspice 45 with
 its d_cosim bridge, Icarus Verilog, Verilator, Yosys, the OpenROAD flow scripts under `$FLOW_HOME`
-(their synthesis step builds the controller in kit cells for the sleep bench), Python 3 and the
-IHP SG13G2 kit under `$PDK_ROOT`. `signoff` is the project's sign-off: its last line is the verdict, and only
+(the controller's synthesis and routing), Python 3 with NumPy and the IHP SG13G2 kit under
+`$PDK_ROOT`. `signoff` is the project's sign-off: its last line is the verdict, and only
 `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means that every failing item stands in
 `signoff/pending` with its reason.
 
+On a fresh machine, `.ci/run` installs what is missing (make, Python, NumPy) and checks the rest.
 Build everything and run the main job (the whole macro writes its pattern and searches it at tt):
 
     make all func
@@ -155,9 +193,10 @@ Run the project's tests:
 | cells/ | one SPICE subcircuit a block; `cam_array.spice` is generated |
 | layout/ | the klayout.db script that draws the segment and the receiver, and the one that pictures them |
 | rtl/ | the controller's two halves, their top and its d_cosim wrapper |
-| flow/ | the controller's synthesis in the stock OpenROAD flow (`make synth`) |
-| benches/ | the macro benches, the block benches, the generated harness; `sweeps/` holds the runs kept outside CI (`make noise-phases`, `make crossings`); `make profile` steps each macro bench through two cycles for the bench costs |
-| tools/ | netlist, case and stimulus generators, the gate-level netlist converter, waveform measurements, the simulator's cost report (`sim_cost.py`) |
-| tests/ | `cases/` (generated inputs and expected results), the tests of the measurements and of the cost report |
+| flow/ | the controller's synthesis (`make synth`) and its routing (`make flow`) in the stock OpenROAD flow |
+| model/ | the energy and error-rate model, its two benches and the energy record |
+| benches/ | the macro benches, the block benches, the generated harness; `sweeps/` holds the runs kept outside CI (`make noise-phases`, `make crossings`, `make error-record`, `make energy-record`); `make profile` steps each macro bench through two cycles for the bench costs |
+| tools/ | netlist, case and stimulus generators, the gate-level netlist converter, waveform measurements, the simulator's cost report (`sim_cost.py`), the flow report and the datasheet's tables and plots |
+| tests/ | `cases/` (generated inputs and expected results), `faults/` (the planted bugs), the tests of the measurements, the model, the flow report, the datasheet script and the cost report |
 | signoff/ | `cam.toml` (the specification's rows), the lock copy, `blocks.toml` (block budgets), `layout.toml` (the drawn blocks), `pending` |
-| doc/ | design review, design notes, bench costs, pictures of the drawn blocks |
+| doc/ | datasheet, design review, design notes, model, flow, records, bench costs, plots |
