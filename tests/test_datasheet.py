@@ -63,5 +63,31 @@ class ValuesTest(unittest.TestCase):
             self.assertEqual(datasheet.main(["table", folder, str(Path(folder) / "table.rst")]), 1)
 
 
+class SourceTest(unittest.TestCase):
+    def test_each_kind_of_row(self):
+        self.assertEqual(datasheet.source_of("model_error_rate", datasheet.CAM_SOURCES), "model")
+        self.assertEqual(datasheet.source_of("flow_hold_slack", datasheet.CAM_SOURCES), "routed controller")
+        self.assertIn("routed controller", datasheet.source_of("sleep_current", datasheet.CAM_SOURCES))
+        self.assertIn("routed controller", datasheet.source_of("wake_cycles", datasheet.CAM_SOURCES))
+        self.assertEqual(datasheet.source_of("search_power", datasheet.CAM_SOURCES),
+                         "schematic, segment and receiver extracted")
+
+    def test_unknown_source_fails(self):
+        with self.assertRaises(datasheet.DatasheetError):
+            datasheet.source_of("power", [(r"model_.*", "model")])
+
+
+class EnergyPlotTest(unittest.TestCase):
+    def test_missing_or_garbled_log_fails(self):
+        with tempfile.TemporaryDirectory() as folder:
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.plot_energy(folder, folder, None)
+            log = Path(folder) / "cam/spec/model_energy/tt/command.log"
+            log.parent.mkdir(parents=True)
+            log.write_text("model_pj = 4.0\ntransistor_pj = 4.3\n")
+            with self.assertRaises(datasheet.DatasheetError):
+                datasheet.plot_energy(folder, folder, None)
+
+
 if __name__ == "__main__":
     unittest.main()

@@ -155,11 +155,13 @@ def electrical(rows, lines, sources):
 
 
 # The macro's rows run the schematic array with the segment and the receiver extracted from their
-# drawings; the model's rows come from the model, the controller's from its RTL and its flow.
+# drawings; the model's rows come from the model, the controller's from its RTL and its flow, and the
+# sleep bench runs the routed controller halves with the array.
 CAM_SOURCES = [
     (r"model_.*", "model"),
     (r"logic_.*", "RTL"),
     (r"flow_.*", "routed controller"),
+    (r"sleep_.*|wake_cycles", "schematic, segment and receiver extracted, routed controller"),
     (r".*", "schematic, segment and receiver extracted"),
 ]
 
