@@ -45,7 +45,10 @@ xno3 sensed mlb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68
 * three stacked 0.3u pmos (a hit settled 4.5 ns after the falling edge at ss_cold). The first
 * inverter trips high, so the short rise of sensed on a miss of more than one bit mostly stops there.
 xbp sensedb sensed vdd vdd sg13_lv_pmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u
-xbn sensedb sensed vss vss sg13_lv_nmos w=0.15u l=0.4u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+* Two short nmos in series pull down as hard as one 0.15/0.4u with sensed high and trip higher. In
+* sleep they leak 0.16 nA at ff_hot, where the long one leaked 4.8 nA (a long nmos leaks more here).
+xbn sensedb sensed bn vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
+xbs bn sensed vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * the pull-up is off in sleep, so it is drawn at l=0.2u
 xop out sensedb vdd vdd sg13_lv_pmos w=1u l=0.2u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
 xon out sensedb vss vss sg13_lv_nmos w=0.5u l=0.13u ng=1 ad=0.17p as=0.17p pd=1.68u ps=1.68u

@@ -358,11 +358,11 @@ Match output too slow with its route
         - 1.89
         - 0.352
 
-   The buffer leaks in sleep, where its output pmos is off: the sleep bench read 1.71 uA at
-   ff_hot against 1.42 uA before (``signoff sim signoff/cam.toml sleep``, all five corners, with
-   the always-on half of one pgood latch, which alone adds 2 nA), about 6 nA a segment. The block
-   row of the sense amplifier's leakage (4.2 nA at ff_hot) is missed at 8.55 nA and stands on the
-   pending list.
+   The buffer leaks in sleep: the sleep bench read 1.71 uA at ff_hot against 1.42 uA before
+   (``signoff sim signoff/cam.toml sleep``, all five corners, with the always-on half of one pgood
+   latch, which alone adds 2 nA), about 6 nA a segment. The sense amplifier then drew 8.55 nA
+   against its 4.2 nA row, mostly through the first inverter's long nmos ("Buffer nmos leaking in
+   sleep").
    With the buffer the last output to settle is a one-bit miss, which still rises and falls. A hit
    settles 2.48 ns before its edge with the 0.13 um NOR pmos and 2.05 ns with all three at 0.24 um.
 
@@ -407,7 +407,8 @@ Receiver resolve time on the drawing
    schematic meets (0.71 ns at ss_cold). A wider tail switch (1.8 um) gave the same time, so the
    latch nodes' 5 to 6 fF of wiring sets it. The macro's rows on the drawn blocks carry this delay;
    it is one reason why the 150 MHz stretch row is no longer met. The block configuration now
-   judges the drawn receiver, and its resolve rows stand on the pending list.
+   judges the drawn receiver. The time was later brought to 0.94 ns ("Receiver redrawn for its
+   budgets").
 
 Receiver budgets missed on the drawing
    On the extracted receiver at ss_cold (``blk_receiver`` in the layout configuration as it stood
@@ -416,7 +417,8 @@ Receiver budgets missed on the drawing
    losing side's xb charges for nanoseconds through its pair pmos, weakly on with its gate at the
    full vddl, into its 2.8 fF of wiring; 7.7 fF of input capacitance (5 fF), of which 1.8 fF is
    the extracted wiring on the input and the rest was not broken down; and 51 fJ an evaluation.
-   None of them is fixed. The macro's rows, which hold the whole array, are met.
+   The supply current and the input capacitance were fixed with the redrawing below; the energy
+   was not.
 
 Drawn receiver slow to clear with mismatch at ss_cold
    With the block configuration on the drawn receiver, the mismatch run at ss_cold gives wrong
@@ -424,8 +426,107 @@ Drawn receiver slow to clear with mismatch at ss_cold
    1 ns into precharge, above the bench's 108 mV (77 mV for the nominal drawing, 2 mV on the
    schematic), so the next evaluation starts from a line that has not cleared. The receiver's
    resets were widened for the drawing once already ("Receiver lines still high 1 ns into
-   precharge"). Not fixed; the row stands on the pending list. The macro's func, noise and margin rows, which use the drawn receiver at every
-   corner and with the margin column's mismatch at ss_cold, have not failed.
+   precharge"). The macro's func, noise and margin rows, which use the drawn receiver at every
+   corner and with the margin column's mismatch at ss_cold, had not failed. The chain from the
+   clock through outa, ya and the line pull-down took about 0.4 ns before the pull-down started, so
+   each line now has its own reset on the clock (below).
+
+Receiver redrawn for its budgets
+   The receiver now meets every block budget but energy on its extraction. The changes:
+
+   * Each local line has a 0.3 um reset on the clock (xnca, xncb), so the line clears without
+     waiting for outa and ya. The clock track runs to both ends of the nmos row, so the local lines
+     moved to the latch row.
+   * xa and xb lost their sleep resets, and with them their contacts and tracks, which had carried
+     2.8 fF each and coupled the falling enb into them. Each lies between two pmos whose far ends
+     are grounded in sleep and drives no gate, so it settles without drawing supply current. On the
+     extracted netlist at ss_cold with the other changes in place, this took the first evaluation
+     after en rises from 0.99 to 0.90 ns, because xa and xb no longer start 0.15 to 0.25 V below
+     ground, and the late supply current from about 0.1 uA to 3 nA.
+   * The tail switch's gates run on poly lines to the clock track. Its clock straps on metal-3 had
+     lain beside the tail's and mt's and put 2.7 fF and 1.9 fF between them and the clock, which
+     kicked the tail down on every falling edge (0.11 ns at ss_cold on the extracted netlist with
+     that coupling taken out). The switch is 1.8 um.
+   * The line pull-ups are two 1 um fingers at l = 0.26 um instead of three 0.5 um fingers at
+     l = 0.2 um. At ff_hot a 0.5 um finger leaks 0.63 nA, against 0.45 nA for each 0.5 um of a
+     1.5 um device (operating points of single devices), and in the extracted receiver in sleep the
+     old drivers drew 3.8 of its 5.65 nA.
+   * The latch pull-ups are 1 um, the input pair 0.6 um, the ya and yb pull-down stacks 0.8 um and
+     the line pull-downs, which now only hold a line, 0.4 um. The row drops the xa and xb track, so
+     the pmos can be 1 um and the nmos 0.8 um tall in the same 11.46 um height.
+
+   Five attempts, each on the extracted drawing with ``signoff sim signoff/blocks.toml
+   blk_receiver`` (ten mismatch samples a corner). The line column gives the highest local line
+   from 1 ns after the rising edge to the falling edge at ss_cold with mismatch (108 mV allowed).
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Line (mV)
+        - Resolve with mismatch, ss_cold (ns)
+        - Input, worst corner (fF)
+        - Sleep, ff_hot (nA)
+        - Energy, tt (fJ)
+      * - as drawn before
+        - 183
+        - 1.22 to 1.25 (4 of 10 samples wrong)
+        - 7.63 (ss_cold)
+        - 5.65
+        - 63.3
+      * - 1: 0.4 um resets, xa and xb, tail switch, 2 um pull-ups at l = 0.25 um
+        - 2
+        - 0.92 to 0.94
+        - 4.87 (ss_cold, sf_cold not run)
+        - 4.53
+        - 69.9
+      * - 2: line pull-downs 0.4 um, pull-ups at l = 0.28 um
+        - 2
+        - 0.93 to 0.96
+        - 5.10 (sf_cold)
+        - 3.96
+        - 69.4
+      * - 3: pair 0.6 um, latch pull-ups 1 um, pull-ups at l = 0.26 um
+        - 5
+        - 0.94 to 0.96
+        - 4.81 (sf_cold)
+        - 4.26
+        - 69.4
+      * - 4: 0.2 um resets
+        - 74
+        - 0.93 to 0.96
+        - 4.65 (ss_cold, others not run)
+        - not run
+        - not run
+      * - 5: 0.3 um resets (kept)
+        - 26
+        - 0.94 to 0.96
+        - 4.80 (sf_cold)
+        - 4.26
+        - 66.3
+
+   The first attempt missed the 4.4 nA sleep budget, because the wider ya stacks leak more and each
+   0.35 um finger of the line pull-down, on in sleep, adds about 0.07 nA of gate current. The second
+   missed the 5 fF input budget at sf_cold, which the first had not run. The resets also raised the
+   energy, because each reset fights its line's pull-up until ya rises: at tt the third attempt's
+   extracted netlist gave 69.4 fJ with them and 53.0 fJ with them taken out. The fourth halved that
+   cost but left the line at 74 mV with mismatch, too close to the 108 mV, so the kept resets are
+   0.3 um.
+
+   The kept drawing decides right at all five corners with mismatch and resolves in 0.94 to
+   0.96 ns at ss_cold, with a late supply current of 3 nA (22 nA at ff_hot) and 4.80 fF on each
+   input at sf_cold. The layout configuration's receiver bench reads 0.94, 0.64 and 0.48 ns at
+   ss_cold, tt and ff_hot, and its segment bench settles 7.56 ns after the edge at ss_cold. The
+   macro's timing bench at ss_cold (``signoff sim signoff/cam.toml timing``, drawn blocks) gives a
+   settle margin of 2.10 ns, and 0.43 ns at 150 MHz, against 1.89 ns and 0.089 ns in the CI run of
+   commit 4509834. The energy budget is still missed, by more than before, because the wider
+   drivers and latch are charged every cycle and the resets fight the pull-ups.
+
+   With the sense amplifier's series nmos in place as well ("Buffer nmos leaking in sleep"), the
+   layout configuration's segment bench settles 7.74 ns after the edge at ss_cold, within its
+   7.8 ns (``signoff run signoff/layout.toml``, extracted segment and receiver), and the block
+   bench of the drawn receiver at ss_cold resolves in 0.94 ns, 0.94 to 0.96 ns over its ten
+   mismatch samples with every decision right (``signoff sim signoff/blocks.toml blk_receiver``).
 
 Segment bench on the drawn receivers
    The layout configuration's segment bench (``lay_segment``) used to drive its local lines from
@@ -447,6 +548,59 @@ Segment bench on the drawn receivers
    its trip point needs bit 2 late in the second search. Its trip point is now taken where the NOR
    stage's ``sensed`` falls through half supply, since the buffered output falls only once the
    match line is near ground.
+
+Buffer nmos leaking in sleep
+   With the output buffer, one sense amplifier drew 8.55 nA in sleep at ff_hot against the plan's
+   4.2 nA (``blk_segment`` at ff_hot, whose leakage figure comes from the schematic sense
+   amplifier). We had put it down to the 1 um output pmos, but an operating point of the schematic
+   sense amplifier at ff_hot, run by hand in ngspice with a probe in every drain, gives 4.78 nA in
+   the first inverter's nmos (0.15/0.4 um, off with sensedb high) and 1.01 nA in the output pmos.
+   As with the driver, a longer nmos leaks more in this kit. Single 0.15 um nmos at 1.32 V and
+   85 C, run the same way, leak 0.53 nA at l = 0.13 um, 1.57 nA at 0.2 um and 4.78 nA at 0.4 um.
+   That nmos is now two 0.15/0.13 um devices in series, which leak 0.16 nA. With sensed high they
+   pass the same current as the long device (24.5 against 24.4 uA at half supply, ss_cold), and
+   they lift the inverter's trip point from 0.51 V to 0.57 V at ss_cold, so less of a miss's early
+   rise of sensed reaches the output. The drawing keeps its width.
+
+   Single-bench runs before and after (``signoff sim``, one corner each, drawn segment extracted,
+   sense amplifier leakage from the schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - 0.15/0.4 um nmos
+        - two 0.15/0.13 um nmos
+      * - sense amplifier leakage, ff_hot, ``blk_segment`` (nA)
+        - 8.55
+        - 3.93
+      * - miss energy, tt, ``blk_segment`` (fJ)
+        - 73.2
+        - 69.6
+      * - settled, ss_cold, ``blk_segment`` (ns)
+        - 7.52
+        - 7.73
+      * - settled, ss_cold, ``lay_segment`` (ns)
+        - 7.97
+        - 7.89
+      * - settle margin, ss_cold, ``timing`` (ns)
+        - 1.89
+        - 1.94
+      * - settle margin at 150 MHz, ss_cold, ``timing`` (ns)
+        - 0.09
+        - 0.17
+      * - least sensing margin, ss_cold, ``margin`` (mV)
+        - 479
+        - 474
+
+   The leakage row is judged on the nominal run. Its five mismatch samples at ff_hot read 3.41 to
+   5.78 nA (5.58 to 11.46 nA before). On the drawn segment the one-bit miss still settles last,
+   its output now peaking at 0.72 V, and the hit settles at 7.74 ns. In the block bench the hit
+   settles last, later than before because of the higher trip point, and its mismatch samples
+   reach 7.81 ns. The output stage was left as it was. On the extracted netlist of the
+   ``lay_segment`` deck at ss_cold, edited and run by hand, a 1 um output nmos settles in 7.78 ns,
+   but its second finger makes the segment 0.42 um wider and moves the floorplan. A 1 um first
+   pmos, which fits, gives 7.81 ns and delays the hit further.
 
 Controller switch
 -----------------

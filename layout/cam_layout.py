@@ -225,7 +225,10 @@ CELL_NMOS = ["bl", ("wl", 300, 130), "d", ("db", 400, 130), "vss", ("lsl", 300, 
 CELL_PMOS = ["db", ("d", 150, 200), "vdd", ("db", 150, 200), "d"]
 CELL_WIDTH = 6420
 
-# The output buffer's two inverters follow the NOR stage.
+# The output buffer's two inverters follow the NOR stage. The first inverter's nmos is two gates in
+# series, which moves the output nmos one pitch right of the output pmos. The two no longer share a
+# poly line, so the pmos fingers are contacted below their strip and the nmos runs its own line up to
+# sensedb's track.
 BUFFER = 10840
 
 # The sense inverter and the output stage's mlb pair are drawn as inverters, each nmos under its pmos
@@ -236,14 +239,14 @@ MLSA_NMOS = [
     (2640, ["ml", ("enb", 150, 130), "vss", ("=ml", 150, 130), "mlb"]),
     (6840, ["sensed", ("mlb", 500, 130), "vss", ("=mlb", 500, 130), "sensed", ("enb", 150, 130), "vss",
             ("pre", 150, 500), "sensed"]),
-    (BUFFER, ["sensedb", ("=sensed", 150, 400), "vss", ("=sensedb", 500, 130), "out"]),
+    (BUFFER, ["sensedb", ("=sensed", 150, 130), ("sensed", 150, 130), "vss", ("=sensedb", 500, 130), "out"]),
 ]
 MLSA_PMOS = [
     (20, ["vdd", ("pre", 300, 130), "pcb", ("en", 300, 130), "vdd", ("pcb", 300, 200), "ml", ("mlb", 150, 500),
           "vdd", ("=ml", 500, 130), "mlb", ("=ml", 500, 130), "vdd", ("=ml", 500, 130), "mlb", ("=ml", 500, 130),
           "vdd", ("enb", 300, 300), ("pre", 300, 130), ("=mlb", 300, 130), "sensed"]),
     (9060, ["vdd", ("en", 300, 130), "enb"]),
-    (BUFFER, ["sensedb", ("=sensed", 500, 130), "vdd", ("=sensedb", 500, 200), "out", ("sensedb", 500, 200), "vdd"]),
+    (BUFFER, ["sensedb", ("=sensed", 500, 130), "vdd", ("sensedb", 500, 200), "out", ("sensedb", 500, 200), "vdd"]),
 ]
 
 
@@ -280,40 +283,54 @@ def segment(layout):
 
 
 # one receiver: the latch and its resets under the input pair, the tail switch beside them, then each
-# side's line-driver gate and line driver. Inverter pairs share their poly lines. Positions are in
-# terminal pitches from the latch; xps, xpt and the line drivers are drawn as fingers.
+# side's line-driver gate and line driver, with the line resets on the clock at the far ends of the
+# nmos row. Inverter pairs share their poly lines. Positions are in terminal pitches from the latch;
+# xps, xpt and the line drivers are drawn as fingers.
 RECEIVER_NMOS = [
-    (-20, ["lslb", ("=yb", 350, 130), "vss", ("=yb", 350, 130), "lslb"]),
-    (-13, ["yb", ("en", 700, 130), ("=outb", 700, 130), "vss"]),
+    (-20, ["lslb", ("=yb", 200, 130), "vss", ("=yb", 200, 130), "lslb"]),
+    (-13, ["yb", ("en", 800, 130), ("=outb", 800, 130), "vss"]),
     (-8, ["outb", ("enb", 150, 130), "vss"]),
-    (-2, ["xb", ("enb", 150, 130), "vss", ("=outa", 150, 130), "outb", ("clk", 400, 130), "vss",
-          ("clk", 400, 130), "outa", ("=outb", 150, 130), "vss", ("enb", 150, 130), "xa"]),
-    (12, ["tail", ("enb", 150, 130), "vss", ("enb", 150, 130), "outa"]),
-    (18, ["vss", ("=outa", 700, 130), ("en", 700, 130), "ya"]),
-    (24, ["lsl", ("=ya", 350, 130), "vss", ("=ya", 350, 130), "lsl"]),
-    (30, ["mt", ("enb", 150, 130), "vss"]),
-    (34, ["enb", ("en", 200, 130), ("en", 200, 130), "vss"]),
+    (-4, ["vss", ("clk", 300, 130), "lslb"]),
+    (0, ["vss", ("=outa", 150, 130), "outb", ("clk", 400, 130), "vss", ("clk", 400, 130), "outa",
+         ("=outb", 150, 130), "vss"]),
+    (10, ["tail", ("enb", 150, 130), "vss", ("enb", 150, 130), "outa"]),
+    (18, ["vss", ("=outa", 800, 130), ("en", 800, 130), "ya"]),
+    (24, ["lsl", ("=ya", 200, 130), "vss", ("=ya", 200, 130), "lsl", ("clk", 300, 130), "vss"]),
+    (32, ["mt", ("enb", 150, 130), "vss"]),
+    (36, ["enb", ("en", 200, 130), ("en", 200, 130), "vss"]),
 ]
+# xa and xb join their pair and latch devices in the diffusion, with no contact. The tail switch's
+# gates run on poly lines to the clock track, so that no clock strap runs beside the tail's or mt's.
 RECEIVER_PMOS = [
-    (-20, ["lslb", ("=yb", 500, 200), "vdd", ("=yb", 500, 200), "lslb", ("=yb", 500, 200), "vdd"]),
+    (-20, ["lslb", ("=yb", 1000, 260), "vdd", ("=yb", 1000, 260), "lslb"]),
     (-12, ["yb", ("=outb", 500, 130), "vdd"]),
-    (0, ["outb", ("=outa", 600, 130), "xb", ("gsl", 700, 130), "tail", ("gslb", 700, 130), "xa",
-         ("=outb", 600, 130), "outa"]),
-    (10, ["mt", ("clk", 600, 130), "tail", ("clk", 600, 130), "mt"]),
+    (0, ["outb", ("=outa", 1000, 130), "xb", ("gsl", 600, 130), "tail", ("gslb", 600, 130), "xa",
+         ("=outb", 1000, 130), "outa"]),
+    (11, ["mt", ("=clk", 900, 130), "tail", ("=clk", 900, 130), "mt"]),
     (18, ["vdd", ("=outa", 500, 130), "ya"]),
-    (22, ["vdd", ("=ya", 500, 200), "lsl", ("=ya", 500, 200), "vdd", ("=ya", 500, 200), "lsl"]),
-    (30, ["mt", ("enb", 400, 300), "vdd", ("enb", 400, 300), "mt", ("enb", 400, 300), "vdd",
-          ("enb", 400, 300), "mt"]),
+    (22, ["vdd", ("=ya", 1000, 260), "lsl", ("=ya", 1000, 260), "vdd"]),
+    (30, ["mt", ("enb", 800, 300), "vdd", ("enb", 800, 300), "mt"]),
     (40, ["vdd", ("en", 300, 130), "enb"]),
 ]
 
 
+class ReceiverRow(Row):
+    """A cell row in which the contacts of the internal nets are left out."""
+
+    internal = ("xa", "xb")
+
+    def contacts(self, kind, x, height, net):
+        if net not in self.internal:
+            super().contacts(kind, x, height, net)
+
+
 def receiver(layout):
     # Two tracks 0.22 um apart couple about five times as much as either has to the substrate, so
-    # the latch nodes, the tail and the driver gates have empty rows beside them.
-    rows = [["outb"], [], ["outa", "lslb"], [], ["tail", "yb", "ya"], [], ["clk", "lsl"], ["en"], ["enb"],
-            ["mt"], ["xb", "xa"], ["gsl"], ["gslb"]]
-    block = Row(layout, "sl_receiver", rows, 700, 700)
+    # the latch nodes, the tail and the driver gates have empty rows beside them. The local lines
+    # share the latch row, clear of the clock track that runs to both line resets.
+    rows = [["outb"], [], ["outa", "lslb", "lsl"], [], ["tail", "yb", "ya"], [], ["clk"], ["en"], ["enb"],
+            ["mt"], ["gsl"], ["gslb"]]
+    block = ReceiverRow(layout, "sl_receiver", rows, 820, 1000)
     origin = 480 + 20 * PITCH
     for strips, kind in ((RECEIVER_NMOS, "n"), (RECEIVER_PMOS, "p")):
         for start, items in strips:
