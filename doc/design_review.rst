@@ -32,7 +32,8 @@ Cases 27 to 39 came from a review of the design with the drawn segment and recei
      - serious
      - The planted circuit fault ties the segment-two receivers' enable high instead.
      - ``receiver_enable_high`` in the macro configuration: rxen2 stuck high through its last OR.
-       The ratio bench then reads 60.6% at tt against the row's 60% (a single run), so the row fails
+       The ratio bench then reads 61.6% at tt against the row's 60% (a single ``signoff sim`` of the
+       patched macro, with the receiver as redrawn for its budgets; 60.6% before), so the row fails
        it, by a small margin. Tying only the five receivers' enable pins high, with the column's
        precharge clock still gated, read 55.1%, which the row does not catch.
    * - 3
