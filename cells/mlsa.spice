@@ -23,8 +23,9 @@ xkeep ml mlb vdd vdd sg13_lv_pmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.9
 
 * sense inverter
 * wide pmos lifts the trip point toward vdd less the pmos threshold, so out turns while ml is still well up
-* 2u drives the drawn mlb (5 fF of wiring); at 1u the output fell only with ml near 160 mV
-xps mlb ml vdd vdd sg13_lv_pmos w=2u l=0.13u ng=1 ad=0.68p as=0.68p pd=4.68u ps=4.68u
+* 1.52u still drives the drawn mlb (5 fF of wiring) and takes gate charge off ml; at 1u the output fell
+* only with ml near 160 mV
+xps mlb ml vdd vdd sg13_lv_pmos w=1.52u l=0.13u ng=1 ad=0.517p as=0.517p pd=3.72u ps=3.72u
 xns mlb ml vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 
 * sense output, sensed = nor(mlb, pre, enb)
@@ -37,8 +38,8 @@ xpo3 sensed mlb o2 vdd sg13_lv_pmos w=0.3u l=0.13u ng=1 ad=0.102p as=0.102p pd=1
 xno1 sensed enb vss vss sg13_lv_nmos w=0.15u l=0.13u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
 * long pull-down from pre keeps sensed valid a little longer after the capturing edge (hold)
 xno2 sensed pre vss vss sg13_lv_nmos w=0.15u l=0.5u ng=1 ad=0.051p as=0.051p pd=0.98u ps=0.98u
-* the miss path pulls sensed down hard to keep the sensing delay short
-xno3 sensed mlb vss vss sg13_lv_nmos w=1u l=0.13u ng=1 ad=0.34p as=0.34p pd=2.68u ps=2.68u
+* miss path, 0.6u is a lighter load on mlb and sensed and still stops a miss's rise of sensed
+xno3 sensed mlb vss vss sg13_lv_nmos w=0.6u l=0.13u ng=1 ad=0.204p as=0.204p pd=1.88u ps=1.88u
 
 * output buffer
 * The route to the controller's register is about 21 fF for segment one, too much for the NOR's

@@ -378,9 +378,10 @@ Match line loaded by its neighbours
 Sense inverter slowed by mlb's wiring
    With about 5 fF of wiring on mlb, the output fell only when the match line was down to about
    160 mV, and the miss margin was 121 mV with a miss time of 7.08 ns (7.0 ns budget). The sense
-   pmos is now 2 um (four 0.5 um fingers) and the compare stacks 0.3 um: trip point 211 mV, miss
-   margin 200 mV, miss 6.79 ns after the edge, settled at 7.41 ns (7.8 ns budget). A missing word
-   costs 55 fJ a cycle at ss_cold (28 fJ on the schematic with the estimates).
+   pmos became 2 um (four 0.5 um fingers, 1.52 um since "Miss energy on the drawn segment") and the
+   compare stacks 0.3 um: trip point 211 mV, miss margin 200 mV, miss 6.79 ns after the edge,
+   settled at 7.41 ns (7.8 ns budget). A missing word costs 55 fJ a cycle at ss_cold (28 fJ on the
+   schematic with the estimates).
 
 Local lines coupled to each other
    Column lines on metal-3, 0.42 um apart, coupled lsl and lslb by 1.9 fF a word. The column lines
@@ -601,6 +602,186 @@ Buffer nmos leaking in sleep
    ``lay_segment`` deck at ss_cold, edited and run by hand, a 1 um output nmos settles in 7.78 ns,
    but its second finger makes the segment 0.42 um wider and moves the floorplan. A 1 um first
    pmos, which fits, gives 7.81 ns and delays the hit further.
+
+Miss energy on the drawn segment
+   A missing word cost 69.6 fJ a cycle at tt on the extracted segment before attempts 3 and 4
+   (``signoff sim signoff/blocks.toml blk_segment`` at tt), against the plan's 20 fJ. To see where
+   it went, we ran a copy of that run's deck under ``build/`` in which word 1's extracted segment
+   takes its supply through one ammeter per group of devices, and one more for the wiring's
+   capacitance to vdd. Each charge is integrated over the bench's own window, from the rising edge
+   of the first search to the next, and the copy reads 69.58 fJ in all.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Supply of
+        - Node it charges
+        - Charge (fC)
+        - Energy (fJ)
+      * - precharge pmos (xpc)
+        - ml
+        - 25.28
+        - 30.3
+      * - keeper
+        - ml
+        - 2.06
+        - 2.5
+      * - precharge gate (xpg1, xpg2)
+        - pcb
+        - 7.94
+        - 9.5
+      * - sense pmos (xps)
+        - mlb
+        - 11.56
+        - 13.9
+      * - NOR stage (xpo1 to xpo3)
+        - sensed
+        - 10.24
+        - 12.3
+      * - first buffer inverter (xbp)
+        - sensedb
+        - 3.45
+        - 4.1
+      * - output pmos (xop)
+        - out, its route and the register input
+        - 0.13
+        - 0.2
+      * - cells, enable inverter, wiring to vdd
+        -
+        - -2.67
+        - -3.2
+      * - total
+        -
+        - 57.99
+        - 69.6
+
+   The match line takes 21 fF from its precharge pmos: its drawn wiring (12.2 fF in this
+   extraction), which alone costs 17.5 fJ at 1.2 V, and about 9 fF of devices, mostly the compare
+   stacks and the gates of the sense pmos. mlb draws 13.9 fC while a miss raises it, with 5.2 fF of
+   wiring and the 1 um miss pull-down's gate, and gives 2.4 fC back in precharge, when the rising
+   match line lifts it above the supply. On every miss sensed rises to 0.92 V before the local lines
+   arrive (0.86 ns after the falling edge) and discharge the match line. About 3 fC of its 10.2 fC
+   pays for 1.4 fF of wiring to pre, which falls as sensed rises, and 1.6 fF between pcb and pre
+   costs pcb about 4 fC the same way. The output peaks at 12 mV at tt, because sensedb falls only to
+   0.72 V, so the route on out costs nothing in this row. The cells give back 3.9 fC in the high
+   half, as the rising match line lifts their latch nodes, and draw 2.0 fC in the low half.
+
+   Attempts 1 and 2 on this row were the sizing of the segment and the series nmos ("Buffer nmos
+   leaking in sleep"). Attempts 3 and 4 changed the drawing, and their figures come from
+   ``signoff sim signoff/blocks.toml blk_segment`` at tt on the extracted segment:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Miss energy, tt (fJ)
+        - Settled, tt (ns)
+        - Result
+      * - as drawn before
+        - 69.6
+        - 6.71
+        -
+      * - 3: pre on the empty track row beside ml
+        - 74.4
+        - 6.62
+        - reverted
+      * - 4: sense pmos 1.52 um, miss pull-down 0.6 um
+        - 69.0
+        - 6.69
+        - kept
+
+   Attempt 3 moved pre's track from the row of wl and out into the row that carries only the bit
+   lines' pads, so that pre no longer lay beside pcb, sensed and mlb. pre's wiring to mlb went from
+   1.35 fF to nearly nothing, to sensed from 1.40 to 0.54 fF and to pcb from 1.60 to 1.07 fF, but
+   the match line gained 1.44 fF to pre. pcb then drew 0.8 fC less, but sensed, no longer held back
+   by pre, rose to 1.00 V on the miss and pulled sensedb down to 0.45 V, so the output began to
+   pulse (2.0 fC in the output pmos). On the extracted netlist of that drawing, edited by hand, a
+   0.4 um long supply-end NOR pmos slowed sensed back and gave 69.58 fJ with the hit settled at
+   6.71 ns at tt, exactly where the drawing had been. The pre coupling had been trading energy for
+   speed like a weaker pull-up, so the attempt was reverted.
+
+   Attempt 4 takes capacitance off ml and mlb without slowing the hit. It was chosen from single
+   changes on the extracted netlist at tt, edited by hand in the copy of the deck:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Change
+        - Miss energy, tt (fJ)
+        - Settled, tt (ns)
+      * - none
+        - 69.58
+        - 6.71
+      * - sense pmos 1.5 um
+        - 68.87
+        - 6.71
+      * - sense pmos 1.0 um
+        - 68.73
+        - 6.71
+      * - miss pull-down 0.6 um
+        - 69.24
+        - 6.70
+      * - supply-end NOR pmos 0.4 um long
+        - 66.86
+        - 6.82
+      * - sense pmos 1.5 um and miss pull-down 0.6 um
+        - 68.57
+        - 6.70
+
+   A narrower sense pmos or miss pull-down lengthens the miss pulse on sensed (sensedb falls to
+   0.61 V with the 1.0 um pmos), which takes back most of what the smaller gates save. The longer
+   NOR pmos saves the most but delays the hit, which at ss_cold has no time to give. The kept
+   drawing has four 0.38 um fingers in the sense pmos (DRC puts 0.375 um fingers off the 5 nm grid)
+   and two 0.3 um fingers in the miss pull-down, in the same footprint.
+
+   Single-bench runs before and after attempt 4 (``signoff sim``, one corner each, drawn segment
+   extracted, sense amplifier leakage from the schematic):
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Figure
+        - Before
+        - Attempt 4
+      * - miss energy, tt, ``blk_segment`` (fJ)
+        - 69.6
+        - 69.0
+      * - miss energy over five mismatch samples, tt, ``blk_segment`` (fJ)
+        - 68.8 to 70.9
+        - 68.6 to 72.3
+      * - settled, ss_cold, ``blk_segment`` (ns)
+        - 7.73
+        - 7.69
+      * - miss time, ss_cold, ``blk_segment`` (ns)
+        - 6.74
+        - 6.80
+      * - trip point and miss margin, ss_cold, ``blk_segment`` (mV)
+        - 220 and 213
+        - 175 and 168
+      * - sense amplifier leakage, ff_hot, ``blk_segment`` (nA)
+        - 3.93
+        - 3.73
+      * - settled, ss_cold, ``lay_segment`` (ns)
+        - 7.74
+        - 7.69
+      * - settle margin, ss_cold, ``timing`` (ns)
+        - 1.89
+        - 1.92
+      * - settle margin at 150 MHz, ss_cold, ``timing`` (ns)
+        - 0.23
+        - 0.27
+
+   Every other row of ``blk_segment`` stays met at ss_cold, tt and ff_hot, and the layout
+   configuration passes DRC, LVS and its planted fault (``signoff run signoff/layout.toml``). The
+   lower trip point costs the one-bit miss 45 mV of its margin and 0.06 ns, both well inside their
+   rows, and the smaller load on sensed lets the hit settle earlier. The macro's margin bench was
+   not run on this drawing. Its least margin was on the full-match side (474 mV at ss_cold), which
+   a lower trip point widens.
+
+   20 fJ is not in reach of this drawing. With a full-swing match line, the line's own wiring
+   costs 17.5 fJ and the whole line 30 fJ, before the sense amplifier draws anything. The budget
+   needs a shorter match line, as in the compact cell, and a sense amplifier that neither swings
+   the line fully nor pulses on a miss.
 
 Controller switch
 -----------------

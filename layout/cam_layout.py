@@ -232,18 +232,18 @@ CELL_WIDTH = 6420
 BUFFER = 10840
 
 # The sense inverter and the output stage's mlb pair are drawn as inverters, each nmos under its pmos
-# on one poly line ("=" before the net). xps and xno3 are two 0.5u fingers each. The match line's
-# terminals come first, next to the cells, then mlb's and the output's.
+# on one poly line ("=" before the net). xps is four 0.38u fingers and xno3 two 0.3u fingers. The
+# match line's terminals come first, next to the cells, then mlb's and the output's.
 MLSA_NMOS = [
     (0, ["enb", ("en", 150, 130), "vss", ("en", 300, 130), ("pre", 300, 130), "pcb"]),
     (2640, ["ml", ("enb", 150, 130), "vss", ("=ml", 150, 130), "mlb"]),
-    (6840, ["sensed", ("mlb", 500, 130), "vss", ("=mlb", 500, 130), "sensed", ("enb", 150, 130), "vss",
+    (6840, ["sensed", ("mlb", 300, 130), "vss", ("=mlb", 300, 130), "sensed", ("enb", 150, 130), "vss",
             ("pre", 150, 500), "sensed"]),
     (BUFFER, ["sensedb", ("=sensed", 150, 130), ("sensed", 150, 130), "vss", ("=sensedb", 500, 130), "out"]),
 ]
 MLSA_PMOS = [
     (20, ["vdd", ("pre", 300, 130), "pcb", ("en", 300, 130), "vdd", ("pcb", 300, 200), "ml", ("mlb", 150, 500),
-          "vdd", ("=ml", 500, 130), "mlb", ("=ml", 500, 130), "vdd", ("=ml", 500, 130), "mlb", ("=ml", 500, 130),
+          "vdd", ("=ml", 380, 130), "mlb", ("=ml", 380, 130), "vdd", ("=ml", 380, 130), "mlb", ("=ml", 380, 130),
           "vdd", ("enb", 300, 300), ("pre", 300, 130), ("=mlb", 300, 130), "sensed"]),
     (9060, ["vdd", ("en", 300, 130), "enb"]),
     (BUFFER, ["sensedb", ("=sensed", 500, 130), "vdd", ("sensedb", 500, 200), "out", ("sensedb", 500, 200), "vdd"]),
