@@ -783,6 +783,152 @@ Miss energy on the drawn segment
    needs a shorter match line, as in the compact cell, and a sense amplifier that neither swings
    the line fully nor pulses on a miss.
 
+Receiver energy on the drawing
+   As redrawn, the receiver took 66.3 fJ an evaluation at tt against the plan's 25 fJ (``signoff
+   sim signoff/blocks.toml blk_receiver`` at tt, extracted receiver). To see where it goes, we ran
+   a copy of that run's deck by hand in ngspice, with a zero-volt source in every drain, source and
+   body connection of the extracted receiver, and integrated each current over the bench's energy
+   window. The first evaluations after en rises cost most (64.8 and 66.3 fJ), because the tail
+   then starts from ground, so xps passes 22.4 to 22.7 fC in them against 19.5 to 20.1 fC in the
+   other cycles, which read 62.1 to 63.8 fJ. The local line's own load, which the bench leaves
+   out, takes another 34.0 fJ. By the supply branch each part comes through, in the worst cycle,
+   as drawn and with every extracted wiring capacitor of the receiver taken out:
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Branch
+        - Drawn (fJ)
+        - Without wiring (fJ)
+      * - tail path: xps, the clock switch, the input pair and the latch pmos, with their wells
+        - 24.9
+        - 12.0
+      * - ya and yb pull-ups, charging the line-driver gates in precharge
+        - 17.9
+        - 11.5
+      * - line pull-ups in evaluation, less the line's load
+        - 13.5
+        - 8.3
+      * - line pull-ups in precharge, against the line resets
+        - 9.9
+        - 3.3
+      * - total
+        - 66.3
+        - 35.2
+
+   In the tail path the clock switch passes 19.7 fC into the tail, which keeps 5.6 fC as it rises
+   from 0.05 V to vdd, and the winning output takes 9.9 fC through its latch pmos. The winner's
+   latch nmos passes 2.4 fC to ground while the losing output falls back. In precharge the
+   output's reset returns 17.8 fC to ground, the output's own charge and that of the tail and xb
+   behind it, so all of them are charged again from near ground in every cycle. yb takes 14.3 fC
+   through its pull-up in precharge, about 12 fF, mostly the gates of the two 1 um line pull-up
+   fingers at l = 0.26 um and 3.8 fF of wiring. The line's share inside the receiver (the drains
+   on it and 3.2 fF of wiring) takes 11.3 fC. At tt the line reset and the line pull-up conduct
+   together for about 0.2 ns after the rising edge, at up to 68 uA, until outb has fallen and yb has
+   risen past the pull-up's threshold.
+
+   Taking out one group of wiring capacitors at a time (with the group's coupling to other nets)
+   gives the worst cycles below, on the same deck. The groups overlap where they couple to each
+   other, so their savings add up to more than the 31.1 fJ of all the wiring. Without the latch
+   nodes' wiring the crowbar alone fell from 9.9 to 5.0 fJ, because outa then falls sooner and ya
+   rises sooner.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Taken out
+        - Energy, tt (fJ)
+      * - nothing
+        - 66.3
+      * - wiring of outa, outb, xa and xb
+        - 53.0
+      * - wiring of ya and yb
+        - 55.1
+      * - wiring of tail and mt
+        - 59.5
+      * - wiring of lsl and lslb inside the receiver
+        - 60.4
+      * - all wiring
+        - 35.2
+      * - the line resets xnca and xncb, wiring kept
+        - 53.0
+
+   Since the crowbar lasts until ya or yb turns the line pull-up off, we tried to speed that up
+   rather than to gate the resets. A reset gated from ya or yb acts no earlier than the line's own
+   hold nmos, which alone had left the line too high with mismatch. On copies of the extracted
+   deck with devices edited by hand (nominal runs, so the line figures are lower than with
+   mismatch):
+
+   * ya and yb pull-ups at 0.8 um with the line resets at 0.2 um: 62.5 fJ at tt, lines at 2.8 mV
+     1 ns into precharge at ss_cold and a resolve time of 0.95 ns there, against 66.3 fJ, 4.1 mV
+     and 0.94 ns as redrawn. At 0.65 um 62.8 fJ, at 1 um 62.4 fJ and 0.96 ns.
+   * The same without line resets: 54.0 fJ at tt, but the line at ss_cold was still at 188 mV and
+     five decisions were wrong.
+   * An nmos from vdd to ya and to yb with its gate on the clock (0.3 um) pulls ya up at once to a
+     threshold below vdd. It saved 1.5 fJ as redrawn and cost 1.1 fJ on top of attempt 6, and it
+     loads the clock.
+
+   Two attempts follow the redrawing's five, each on the extracted drawing with ``signoff sim
+   signoff/blocks.toml blk_receiver`` at the corner that judges each column, ten mismatch samples
+   a corner, and with the layout configuration for the segment (``signoff run
+   signoff/layout.toml``, clean DRC and LVS). The line column gives the highest local line from
+   1 ns after the rising edge to the falling edge at ss_cold with mismatch, as before.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Attempt
+        - Line (mV)
+        - Resolve with mismatch, ss_cold (ns)
+        - Input, sf_cold (fF)
+        - Sleep, ff_hot (nA)
+        - Energy, tt (fJ)
+        - lay_segment settled, ss_cold (ns)
+      * - 5: as redrawn
+        - 26
+        - 0.94 to 0.96
+        - 4.80
+        - 4.26
+        - 66.3
+        - 7.74
+      * - 6: ya and yb pull-ups 0.8 um, line resets 0.2 um
+        - 15
+        - 0.952 to 0.980
+        - 4.80
+        - 4.32
+        - 62.7
+        - 7.74
+      * - 7: and outa and outb resets 0.6 um (not kept)
+        - 2
+        - 0.957 to 0.985
+        - 4.73
+        - 4.32
+        - 60.4
+        - 7.74
+
+   In the sixth attempt the crowbar fell to 5.4 fJ and the ya and yb pull-ups took 0.5 fJ more. The
+   wider outa and outb resets of the seventh clear the outputs sooner, so the crowbar fell to 2.7
+   fJ. Every receiver row holds at all five corners with both. The resolve time with mismatch at
+   ss_cold reached 0.985 ns against its 1 ns, because the wider pull-ups and resets load outa and
+   outb, so this drawing has no room left for slower latch outputs. Neither attempt was kept. Each
+   spends 20 to 25 ps of the resolve time's margin with mismatch, a met row, on an energy row that
+   stays missed by more than twice its budget, so the receiver stays as redrawn. The receiver's
+   clock pin takes 14.4 fC at ss_cold against 14.1 fC as redrawn (copies of the block bench's
+   nominal decks with a source in the clock pin), about 3 fC more over the ten receivers whose load
+   the segment bench types in as a capacitor, which was left as it was. With the five drawn
+   receivers of that bench, the segment settles 7.74 ns after the edge as before. The macro's timing
+   bench at ss_cold (``signoff sim signoff/cam.toml timing``, drawn blocks) gives a settle margin of
+   1.88 ns with the seventh attempt against 1.89 ns as redrawn, and 0.23 ns at 150 MHz with both.
+
+   The 25 fJ budget is out of reach of this drawing. On the seventh attempt's extraction with every
+   wiring capacitor taken out, the receiver still draws 33.2 fJ at tt (13.0 fJ in the tail path,
+   12.0 fJ in the ya and yb pull-ups and 8.2 fJ in the line's drains, with no crowbar left), and the
+   schematic at the same sizes draws 41.7 fJ (``signoff sim signoff/blocks.toml blk_receiver
+   --schematic`` at tt, whose diffusion areas are larger than drawn). The remaining 27 fJ of the
+   60.4 fJ is wiring, most of it on the latch nodes and on ya and yb. The budget needs both less
+   wiring and smaller devices, and the devices can only shrink once the wiring has come off, because
+   the resolve time has 15 ps left. That calls for a new floorplan of the receiver.
+
 Controller switch
 -----------------
 
