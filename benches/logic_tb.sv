@@ -476,7 +476,7 @@ module logic_tb;
 
     integer bit_index;
     reg [102:0] outputs;
-    reg [6:0]   gated_clocks;
+    reg [10:0]  gated_clocks;
     initial begin
         for (index = 0; index < 16; index = index + 1) begin
             model_words[index] = 15'd0;
@@ -498,8 +498,8 @@ module logic_tb;
         for (bit_index = 0; bit_index < 103; bit_index = bit_index + 1)
             if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) reset_unknowns = reset_unknowns + 1;
         check(asleep === 1'b1 && run === 1'b0 && drven === 1'b0, "reset leaves the macro asleep");
-        gated_clocks = {dut.core.clk_key, dut.core.clk_stage2, dut.core.clk_mid, dut.core.clk_stage3,
-                        dut.core.clk_top, dut.core.clk_match, dut.core.clk_write};
+        gated_clocks = {dut.core.clk_control, dut.core.clk_key, dut.core.clk_hit1, dut.core.clk_mid,
+                        dut.core.clk_stage3, dut.core.clk_top, dut.core.clk_match, dut.core.clk_write};
         check(^gated_clocks !== 1'bx, "gated clocks known in reset");
 
         // release in the high half; the model counts the synchroniser's two edges

@@ -1059,3 +1059,117 @@ Operating point at ss_cold
    operating point beside the preset, and writes the stored word through the bit lines in the
    first 2 ns. A preset 1 mV below the floor at ff_hot showed up as 6 nA of decoupling current in
    the detector's figure, so the table holds the ff_hot floor.
+
+Controller energy
+-----------------
+
+The controller's energy a search comes from ``signoff sim signoff/cam.toml ctrl_energy`` at tt: the
+synthesised cam_ctrl on transistors, without wires or clock tree, through 24 back-to-back random
+searches, against the plan's 1.0 pJ. The runs of attempts 2 to 4 gave 24 of 24 vectors and 0 of
+1152 wrong bits. The attempts are numbered because the row is still missed.
+
+Controller energy, attempt 1: one gate a register group
+   Each register group of the core was clocked through its own kit gate (``sg13g2_lgcp_1``) on its
+   use: the key on a taken search, hit1 and key_top2 on en1, drive_key2 on a segment-one match or
+   force, hit2 on valid2, drive_key3 on a segment-two match or force, match on valid3 and the write
+   port on a taken write. The controller went from 2.72 to 2.54 pJ a search, measured before the
+   core took its reset through a kit buffer. The hit1 group and the key were still clocked on every
+   search, and the pipeline flags, force and wen on every edge.
+
+Controller energy, attempt 2: gates that follow the words
+   hit1 is split into four groups of four words, each behind its own gate, which opens when one of
+   its words matched segment one or to clear a word that it still holds. hit2 and match are clocked
+   only when they hold a word or are about to take one, force and wen have a gated group of their
+   own, and key_top2 loads with drive_key2, because only a search that matched segment one or
+   carries force reaches segment three. This gave 1.390 pJ a search, and was kept. The routed core
+   met setup by 0.077 ns at slow and hold by 0.109 ns at fast (``signoff sim signoff/cam.toml
+   flow``).
+
+Controller energy, attempt 3: pipeline flags clocked on a change
+   en1, valid2, valid3, match_valid, force1 to force3 and wen share one gate, which opens only on
+   an edge where one of them changes, so it stays shut through a run of back-to-back searches.
+   This gave 1.368 pJ a search, and was kept. It saved less than the 0.084 pJ that the four
+   free-running flags drew in attempt 2 (breakdown below), because the group still opens on the
+   first four edges of the run while the pipeline fills (0.033 pJ for its eight flip-flops), and
+   the comparison raised the logic's share from 0.063 to 0.083 pJ. The routed core meets setup by
+   0.075 ns at slow and hold by 0.106 ns at fast (``signoff sim signoff/cam.toml flow``). With
+   these routed halves the sleep bench at ss_cold still wakes in 3 cycles with 0 of 48 wrong bits
+   and 0 flipped bits (``signoff sim signoff/cam.toml sleep --corner ss_cold``, blocks as schematics).
+
+Controller energy, attempt 4: a gate over the rare groups (not kept)
+   The gates of hit2, drive_key3, match and the write port sat behind one more gate, opened only
+   when one of the four would load, since a shut kit gate still draws about as much a cycle as a
+   flip-flop. It gave 1.313 pJ a search, 0.055 pJ below attempt 3, but the stock flow stopped in
+   clock-tree synthesis (4_1_cts, after 68 s) with the gates in series: 32 endpoints kept a setup
+   violation (worst en3[2], -0.141 ns after repair), and the resizer reached its buffer limit
+   (RSZ-0060) after 123 hold buffers on 168 hold violations (worst -0.808 ns at wdata[11] before
+   repair, -0.142 ns at hit2[4] after). The RTL went back to attempt 3.
+
+Latches in the key pipeline
+   The plan's other lever, kit latches where the two-phase timing allows, finds no register in the
+   core to take. A latch that closes on the rising edge reopens in the low half and lets through the
+   user's next key, which is held for only 0.14 ns past the edge, and one that opens on the rising
+   edge passes that key at once. The later key registers hold one search's bits through a whole
+   cycle while the next search's bits arrive behind them, so each needs both halves of a flip-flop,
+   and the drive registers must hold the search lines through the evaluation in the low half. No
+   latch was tried.
+
+Where the controller's energy goes
+   A copy of the ``ctrl_energy`` deck, run by hand at tt outside the configuration on the netlists
+   of attempts 2 and 3, gives each class of cell in cam_ctrl its own 0 V source from the
+   controller's rail, and reads each source's charge over the same window. The parts add up to the
+   bench's 1.390 and 1.368 pJ. Each cell draws the charge of the pins and the output that it
+   drives, so a gate's figure holds the clock pins of its flip-flops, and the key flip-flops' figure
+   holds akey and its loads.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Part
+        - Cells
+        - pJ a search
+        - Attempt 2 (pJ)
+      * - key registers (drive_key1, key_mid, key_top), on every search
+        - 15 flip-flops
+        - 0.503
+        - 0.499
+      * - clock gates with their gated clock pins
+        - 11 ``sg13g2_lgcp_1``
+        - 0.356
+        - 0.347
+      * - drive_key2 and key_top2, on a segment-one match
+        - 10 flip-flops
+        - 0.174
+        - 0.174
+      * - hit1
+        - 16 flip-flops
+        - 0.126
+        - 0.127
+      * - logic
+        - 233 gates
+        - 0.083
+        - 0.063
+      * - always-on half
+        - 4 flip-flops
+        - 0.079
+        - 0.079
+      * - pipeline flags, force and wen
+        - 8 flip-flops
+        - 0.033
+        - 0.084 for the four flags on the free clock
+      * - hit2, drive_key3, match and the write port
+        - 56 flip-flops
+        - 0.013
+        - 0.012 with force and wen
+      * - buffers
+        - 5
+        - 0.001
+        - 0.005
+
+   The eleven gates draw about 32 fJ each a cycle with their gated pins, most of them shut, against
+   about 21 fJ for a flip-flop on the free clock with its input still (attempt 2), so a gate pays
+   only for a group of two or more flip-flops that stays shut on most edges. The key registers must
+   take every search, because the user holds the key for just 0.14 ns past its edge, and they alone
+   draw half of the 1.0 pJ budget. With the always-on half and drive_key2's group they come to
+   0.76 pJ, so the gates, hit1 and the logic (0.57 pJ together) would have to fall to about
+   0.2 pJ to meet the budget.

@@ -125,20 +125,21 @@ Results
         - 0
         - at most 0
       * - worst setup slack (ns)
-        - 0.004 (slow)
+        - 0.075 (slow)
         - 0.249 (slow)
         - at least 0
       * - worst hold slack (ns)
-        - 0.100 (fast)
+        - 0.106 (fast)
         - 0.122 (fast)
         - at least 0
 
-   Both modules took 102 s of wall time side by side (core 102 s, aon 58 s, two threads each),
-   and the four timing sessions about 1 s. These figures are those of the constraints described
-   under "Routed halves in the sleep bench" below.
+   Both modules took 194 s of wall time side by side (core 194 s, aon 77 s, two threads each, on a
+   machine that was running two simulations as well), and the four timing sessions about 1 s.
+   These figures are those of the constraints described under "Routed halves in the sleep bench"
+   below.
 
    The setup slack is thin. The worst path runs from awake through the core's force gating to en2
-   and en3: awake leaves the always-on half at 0.75 ns and needs 0.97 ns through the core, against
+   and en3: awake leaves the always-on half at 0.75 ns and needs 0.93 ns through the core, against
    the 2 ns that the array allows. With the budget between the halves at 1.2 ns and 0.8 ns the
    core missed by 0.154 ns, and at 5 ns on each side, which ignored the array's need, by 3.97 ns.
    The wire between the two halves is not in either budget.

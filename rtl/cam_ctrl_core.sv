@@ -46,7 +46,8 @@ module cam_ctrl_core (
     reg        valid2, valid3;
     reg [4:0]  key_mid, key_top, key_top2;
     reg [4:0]  drive_key1, drive_key2, drive_key3;
-    reg [15:0] hit1, hit2;
+    reg [15:0] hit2;
+    wire [15:0] hit1;
     reg [3:0]  write_addr;
 
     // The reset reaches all 105 flip-flops of this half. Synthesis alone leaves it on the one gate of
@@ -67,41 +68,49 @@ module cam_ctrl_core (
     wire force_on2 = force2 && awake;
     wire force_on3 = force3 && awake;
 
+    // hit1, hit2 and match hold what they would if clocked on every search, because each group is
+    // clocked only when it holds a word or is about to take one, and is left alone while it stays zero.
     wire [15:0] hit2_next = m2 & hit1;
+    wire        any_hit2  = |hit2;
     wire        load_mid  = en1 && (|m1 || force_on1);
     wire        load_top  = valid2 && (|hit2_next || force_on2);
+    wire        load_hit2 = valid2 && (|hit2_next || any_hit2);
+    wire        load_match = valid3 && (any_hit2 || |match);
+
+    // The pipeline flags, force and wen sit still through a run of back-to-back searches, so their
+    // group is clocked only on an edge where one of them changes.
+    wire [7:0] control_now  = {en1, valid2, valid3, match_valid, force1, force2, force3, wen};
+    wire [7:0] control_next = {take_search, en1 && run, valid2, valid3,
+                               take_search && force_all, en1 && run && force1, valid2 && force2, take_write};
+    wire       load_control = |(control_next ^ control_now);
 
     // clock gates
-    wire clk_key, clk_stage2, clk_mid, clk_stage3, clk_top, clk_match, clk_write;
+    wire       clk_control, clk_key, clk_mid, clk_stage3, clk_top, clk_match, clk_write;
+    wire [3:0] clk_hit1;
+    cam_clock_gate gate_control (.clk(clk), .enable(load_control), .gated_clk(clk_control));
     cam_clock_gate gate_key    (.clk(clk), .enable(take_search), .gated_clk(clk_key));
-    cam_clock_gate gate_stage2 (.clk(clk), .enable(en1),         .gated_clk(clk_stage2));
     cam_clock_gate gate_mid    (.clk(clk), .enable(load_mid),    .gated_clk(clk_mid));
-    cam_clock_gate gate_stage3 (.clk(clk), .enable(valid2),      .gated_clk(clk_stage3));
+    cam_clock_gate gate_stage3 (.clk(clk), .enable(load_hit2),   .gated_clk(clk_stage3));
     cam_clock_gate gate_top    (.clk(clk), .enable(load_top),    .gated_clk(clk_top));
-    cam_clock_gate gate_match  (.clk(clk), .enable(valid3),      .gated_clk(clk_match));
+    cam_clock_gate gate_match  (.clk(clk), .enable(load_match),  .gated_clk(clk_match));
     cam_clock_gate gate_write  (.clk(clk), .enable(take_write),  .gated_clk(clk_write));
 
-    // pipeline control
+    // pipeline control, force and the write enable
     // A search goes on to segment two only if run was high through its first cycle, that is if
     // cam_ctrl_aon woke on the edge that took it. In RTL the two always agree, and in silicon this
     // drops the search that met the release of the core's reset.
-    always_ff @(posedge clk or negedge reset_n) begin
+    always_ff @(posedge clk_control or negedge reset_n) begin
         if (!reset_n) begin
             en1         <= 1'b0;
-            force1      <= 1'b0;
             valid2      <= 1'b0;
-            force2      <= 1'b0;
             valid3      <= 1'b0;
-            force3      <= 1'b0;
             match_valid <= 1'b0;
+            force1      <= 1'b0;
+            force2      <= 1'b0;
+            force3      <= 1'b0;
+            wen         <= 1'b0;
         end else begin
-            en1         <= take_search;
-            force1      <= take_search && force_all;
-            valid2      <= en1 && run;
-            force2      <= en1 && run && force1;
-            valid3      <= valid2;
-            force3      <= valid2 && force2;
-            match_valid <= valid3;
+            {en1, valid2, valid3, match_valid, force1, force2, force3, wen} <= control_next;
         end
     end
 
@@ -117,20 +126,33 @@ module cam_ctrl_core (
             key_top    <= key[14:10];
         end
 
-    // segment one results
-    always_ff @(posedge clk_stage2 or negedge reset_n)
-        if (!reset_n) begin
-            hit1     <= 16'd0;
-            key_top2 <= 5'd0;
-        end else begin
-            hit1     <= m1;
-            key_top2 <= key_top;
+    // segment one results, four words a clock gate
+    // A group is clocked when one of its words matched or to clear it.
+    genvar group;
+    generate
+        for (group = 0; group < 4; group = group + 1) begin : hit1_group
+            wire [3:0] matched = m1[4*group +: 4];
+            reg  [3:0] words;
+            cam_clock_gate clock_gate (.clk(clk), .enable(en1 && (|matched || |words)),
+                                       .gated_clk(clk_hit1[group]));
+            always_ff @(posedge clk_hit1[group] or negedge reset_n)
+                if (!reset_n) words <= 4'd0;
+                else        words <= matched;
+            assign hit1[4*group +: 4] = words;
         end
+    endgenerate
 
-    // Segments two and three move their global lines only when their receivers will fire.
+    // Segments two and three move their global lines only when their receivers will fire. key_top2
+    // is needed only by a search that goes on to segment three, which must have matched segment one
+    // or carry force, so it loads with segment two's key.
     always_ff @(posedge clk_mid or negedge reset_n)
-        if (!reset_n) drive_key2 <= 5'd0;
-        else        drive_key2 <= key_mid;
+        if (!reset_n) begin
+            key_top2   <= 5'd0;
+            drive_key2 <= 5'd0;
+        end else begin
+            key_top2   <= key_top;
+            drive_key2 <= key_mid;
+        end
 
     always_ff @(posedge clk_top or negedge reset_n)
         if (!reset_n) drive_key3 <= 5'd0;
@@ -153,11 +175,7 @@ module cam_ctrl_core (
 
     // write port
     // The word line opens in the low half of the cycle after the write is taken, once the write
-    // drivers have had the high half to set the bit lines.
-    always_ff @(posedge clk or negedge reset_n)
-        if (!reset_n) wen <= 1'b0;
-        else        wen <= take_write;
-
+    // drivers have had the high half to set the bit lines. wen is clocked with the pipeline control.
     always_ff @(posedge clk_write or negedge reset_n)
         if (!reset_n) begin
             write_addr <= 4'd0;

@@ -91,11 +91,11 @@ pending list with their figures. The planted fault that holds segment two's rece
 fails the energy ratio row.
 
 The controller is outside the power row. On transistors at tt, with each register group
-clock-gated, it draws 2.54 pJ a search (`ctrl_energy`, 24 back-to-back random searches, synthesised
+clock-gated, it draws 1.37 pJ a search (`ctrl_energy`, 24 back-to-back random searches, synthesised
 netlist without wires or clock tree), against 3.52 pJ for the array with its drawn blocks
-(0.352 mW at 100 MHz), so the whole filter takes about 6.1 pJ a search. The plan's budget for the controller is 1.0 pJ, and that
-figure is still open; it was measured before the core took its reset through a kit buffer (below),
-which does not switch during searches. The core's 105 flip-flops take their reset through a kit
+(0.352 mW at 100 MHz), so the whole filter takes about 4.9 pJ a search. The plan's budget for the
+controller is 1.0 pJ, and that figure is still open. The 15 key flip-flops, which take every search,
+and the core's 11 clock gates draw most of it. The core's 105 flip-flops take their reset through a kit
 `sg13g2_buf_8` at the core's input: from the one small gate of the always-on half alone, the release
 was still rising at the first edge of a wake at ss_cold and that edge's search was lost (see the
 design notes). Every row not met, and every part not built, stands in `signoff/pending` with its
