@@ -967,3 +967,40 @@ CPU-minutes. Block configuration SIGNOFF OPEN (spec group 613 s), macro configur
 group 198 s). Against the run of commit 16e810c (41 min 28 s, 295 CPU-minutes) the run ended again
 with the sleep bench, whose ss_cold, sf_cold, fs_hot and tt runs started about 36 minutes in, after
 noise and power, and then the fault's ratio rerun, which starts only once the spec group has ended.
+
+With the model, the flow and the routed controller
+--------------------------------------------------
+
+The model and flow work added the model's two benches at every corner, the flow (run by ``make
+all``, read by the flow bench), the routed controller halves with their clock trees in the sleep
+bench, and two planted faults whose reruns start after the spec group. Against the budgets above,
+in the CI run below: ``model_energy`` took 110 to 116 CPU-seconds of block runs and 324 to 336 of
+transistor reference a corner, about 7.4 CPU-minutes (budget 10); ``model_errors`` 121 to 176
+CPU-seconds a corner (budget 3 minutes); the flow routed the always-on half in 42 s and the core in
+131 s of wall time (budget 15 minutes for both); the sleep bench on the routed netlists took 1124 to
+1229 s of transient, 26 to 74 s of operating point and 33 to 35 s of netlist a corner, about 20 to
+22 minutes (budget 25). Its Newton iterations cost about 77 ms each against 40 ms in the func deck,
+because the routed halves add their kit cells to the macro's devices. The planted faults rerun the
+ratio bench at tt (segment two's receiver enable held high, 6.2 minutes), the model's error rate at
+every corner (the keeper ten times too wide, 2.0 to 2.6 CPU-minutes a corner) and the logic bench
+(segment three's enable from hit1, seconds).
+
+One ``.ci/run`` on a clean clone of commit bfedc36, on the same machine as the baseline, with
+nothing else running and an empty HOME: green, 62 min 7 s of wall time, 25136 s of user and 106 s
+of system time, 421 CPU-minutes. The build, with the flow's routing of both halves, and the
+project's tests took 2 min 35 s; then the three configurations ran together: block
+configuration SIGNOFF OPEN (spec group 573 s), macro configuration SIGNOFF PASS (22 of 22 spec
+items, spec group 3199 s, faults 373 s), layout configuration SIGNOFF PASS (spec group 213 s). The
+wall time of the runs, summed by bench: func 117.2 minutes, sleep 103.8, noise 63.3, margin 38.3,
+model_energy 32.1, timing 18.7, power 11.3, model_errors 7.9, ratio 5.9; the faults' reruns 9.9;
+the block configuration's runs 69.6 and the layout configuration's 4.1.
+
+The run is over the 60-minute aim on this machine by about 2 minutes, and at 140% of the baseline's
+300 CPU-minutes against the 60% aim. What holds the wall time: signoff starts runs in the order of
+the locked rows, so the sleep bench's five runs started 24.0 to 31.7 minutes after signoff, once
+func had ended and the noise, power and ratio runs had taken their slots, and the last ended at
+53.3 minutes; the faults' ratio rerun then ran alone for 6.2 minutes on one core. The eight cores
+were busy for most of the spec group (about 400 CPU-minutes of runs in 53 minutes), so the wall time
+falls only with the CPU-minutes. A machine half as fast, such as the earlier one, would take about
+135 minutes for this state by its CPU-minutes, over the 120-minute hard limit. No trial was made on
+this state; the trials above stand, and ``ci_cost`` on the pending list says what is still open.

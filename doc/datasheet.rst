@@ -127,32 +127,60 @@ whose parameters come from block runs at the same corner.
 
 .. include:: datasheet_electrical.rst
 
+Power and area
+--------------
+
+=====================================================  ============================================
+Figure                                                 Value, run and source
+=====================================================  ============================================
+Array, random keys against random data, tt             0.347 mW at 100 MHz, 3.47 pJ a search (power
+                                                       bench, CI run of commit bfedc36; schematic,
+                                                       segment and receiver extracted)
+Array, key missing every word in segment one, tt       44.7% of the same search with force (ratio
+                                                       bench, same run)
+Controller, 24 back-to-back random searches, tt        1.37 pJ a search (``ctrl_energy``, a single
+                                                       ``signoff sim`` run; synthesised netlist on
+                                                       transistors, no wires or clock tree)
+Energy per search against words matching segment one   2.30, 3.70, 4.61 and 5.33 pJ for 0, 4, 8 and
+                                                       16 words (model, from the block runs of the
+                                                       ``model_energy`` bench at tt in the CI run of
+                                                       commit bfedc36)
+Sleep, both rails, data held, ff_hot                   1.41 uA (sleep bench, CI run of commit
+                                                       bfedc36; routed controller)
+Drawn segment (five cells and the sense amplifier)     46.42 by 8.54 um (layout)
+Drawn receiver                                         27.0 by 11.46 um (layout)
+Macro, projected from the drawn blocks                 about 37,000 um2, without the undrawn drivers
+=====================================================  ============================================
+
 Curves
 ------
 
 .. figure:: match_waves.png
 
    Match lines and match outputs of segment one at ss_cold, a full match and a one-bit miss, from
-   sample 1 of the margin bench in the CI run.
+   sample 1 of the margin bench in the CI run of commit bfedc36 (schematic, segment and receiver
+   extracted).
 
 .. figure:: margin_samples.png
 
-   Sensing margin of the margin bench's 20 mismatch samples at tt and ss_cold, CI run.
+   Sensing margin of the margin bench's 20 mismatch samples at tt and ss_cold, CI run of commit
+   bfedc36 (schematic, segment and receiver extracted).
 
 .. figure:: energy_split.png
 
    Energy per search at tt, split by event by the model, against the transistor-level macro on the
-   same key stream (model_energy bench, CI run).
+   same key stream (model_energy bench, CI run of commit bfedc36): model 4.09 pJ, transistors
+   4.32 pJ.
 
 .. figure:: sleep_wake.png
 
-   Sleep, release and wake at ss_cold (sleep bench, CI run): vddc, pgood, match_valid and the
-   supply currents.
+   Sleep, release and wake at ss_cold (sleep bench, CI run of commit bfedc36; schematic, segment and
+   receiver extracted, routed controller): vddc, pgood, match_valid and the supply currents.
 
 .. figure:: cam_segment.png
 
-   The drawn segment: five cells and the sense amplifier, 46.42 by 8.54 um.
+   The drawn segment: five cells and the sense amplifier, 46.42 by 8.54 um (``make layout-plots``).
 
 .. figure:: sl_receiver.png
 
-   The drawn receiver, 27.0 by 11.46 um.
+   The drawn receiver, 27.0 by 11.46 um (``make layout-plots``).

@@ -72,24 +72,24 @@ latch preload. A miss in these runs differs from the key in two bits.
 Results at tt
 -------------
 
-These figures come from ``signoff sim signoff/cam.toml model_energy --corner tt`` on this state
-(block runs on the extracted cam_segment and sl_receiver and the schematic sl_driver and
-write_driver). The model's figures are for segment one. Segments two and three differ in the
-sensed match (68.9 and 54.9 fJ, shorter match routes), the enable toggle (40.1 and 32.9 fJ) and
-the line toggle (31.5 and 30.5 fJ).
+These figures come from the model_energy bench at tt in the CI run of commit bfedc36 (block runs
+on the extracted cam_segment and sl_receiver and the schematic sl_driver and write_driver). The
+model's figures are for segment one. Segments two and three differ in the sensed match (70.9 and
+56.7 fJ, shorter match routes), the enable toggle (39.9 and 32.7 fJ), the line toggle (31.3 and
+30.3 fJ) and the receiver enable toggle (291.8 and 285.0 fJ).
 
 ======================  ==========
 Event (segment one)     fJ
 ======================  ==========
-array_clock             385.5
-column_clock            297.3
-receiver_evaluation     116.9
-receiver_enable_toggle  325.3
-sense_match             82.8
-sense_miss              54.4
-match_line_charge       7.9
-enable_toggle           31.7
-line_toggle             34.8
+array_clock             416.9
+column_clock            297.2
+receiver_evaluation     123.9
+receiver_enable_toggle  266.0
+sense_match             84.9
+sense_miss              54.5
+match_line_charge       5.8
+enable_toggle           31.5
+line_toggle             34.7
 write_column            58.1
 ======================  ==========
 
@@ -109,13 +109,14 @@ three are enabled, match and miss inside the window. Its energy is taken from bo
 over the nine cycles from the edge after the wake, so the wake itself is left out, and the model
 counts the same nine cycles. The specification allows 15%.
 
-In the run at tt (``signoff sim signoff/cam.toml model_energy --corner tt``, extracted segment and
-receiver) the model gave 4.067 pJ a search and the macro 4.355 pJ, an agreement of 6.6%. The window
-held 13 segment-one matches, 4 in segment two and 3 in segment three. The block runs took 130 s of
-CPU and the reference 368 s. Every corner's figure is in the datasheet's electrical table, from the
-last CI run.
+In the CI run of commit bfedc36 at tt the model gave 4.091 pJ a search and the macro 4.319 pJ, an
+agreement of 5.27%. The window held 13 segment-one matches, 4 in segment two and 3 in segment three.
+The block runs took 111 s of CPU and the reference 336 s. At the other corners of the same run the
+agreement was 5.26% at ss_cold (3.288 against 3.470 pJ), 5.12% at ff_hot (5.185 against 5.465),
+5.77% at sf_cold (3.303 against 3.505) and 5.26% at fs_hot (5.022 against 5.301); the datasheet's
+electrical table holds them.
 
-The model reads low by about 0.3 pJ a search at tt. No event accounts for it yet.
+The model reads low by about 0.2 pJ a search at tt (5% at every corner). No event accounts for it yet.
 The controller runs as RTL in the reference, so its own energy is in neither figure.
 
 Split by matching words
@@ -129,8 +130,8 @@ gives it:
 ==========================  ===============
 Words matching segment one  Model (pJ)
 ==========================  ===============
-0                           2.27
-4                           3.63
-8                           4.54
-16                          5.23
+0                           2.30
+4                           3.70
+8                           4.61
+16                          5.33
 ==========================  ===============

@@ -267,8 +267,11 @@ def plot_energy(build, doc, plt):
         raise DatasheetError(f"{log}: no per-event energies or totals")
     figure, axes = plt.subplots(figsize=(6, 2.8))
     bottom = 0.0
-    for name, value in events.items():
-        axes.bar("model", value, bottom=bottom, label=name.replace("_", " "))
+    # one colour an event: the default cycle repeats after ten
+    colours = plt.get_cmap("tab20").colors
+    for index, (name, value) in enumerate(events.items()):
+        axes.bar("model", value, bottom=bottom, label=name.replace("_", " "),
+                 color=colours[index % len(colours)])
         bottom += value
     axes.bar("transistors", float(totals["transistor_pj"]), color="grey")
     axes.set_ylabel("energy per search (pJ)")

@@ -43,63 +43,67 @@ an edge at least t_wake after sleep falls is sure to take its search.
 Every macro figure below comes from runs in which the segment and the receiver are simulated as
 extracted from their drawings (capacitance only) and the other blocks as schematics with estimated
 wire loads; signoff's tables call these rows "schematic", because those other blocks have no
-layout. In the func, timing, margin, noise, power and ratio benches the controller runs as RTL in
-ngspice's d_cosim (Verilator); in the sleep bench both controller halves run as synthesised kit
-cells on transistors with the header. Figures marked CI come from the `signoff run
-signoff/cam.toml` of one `.ci/run` on a clean clone of commit 4509834 (later commits change only
-documentation and the reasons on the pending list), with every net between blocks carrying its
-route estimate and the sense amplifier driving its output through two inverters (design notes,
-"Floorplan and wire estimates"). Against the run of commit fdc8773, search_power
-and energy_ratio moved by -0.70% and -0.96% with the power and ratio decks' trapezoidal integration
-("Bench costs"), and the sensing margin is now measured from each sample's static trip point (design
-notes, "Sensing margin from the dynamic trip point"); every other figure is unchanged. The figures
-in parentheses are the schematic ones of the CI run of commit f16895b, before the blocks were drawn,
-on the dynamic trip point.
+layout. In the func, timing, margin, noise, power, ratio and model_energy benches the controller
+runs as RTL in ngspice's d_cosim (Verilator); in the sleep bench both controller halves run as
+routed kit cells with their clock trees (without wire parasitics) and the header. Model figures
+come from the Python model in `model/`, whose parameters come from block runs at the same corner.
+Every figure marked CI comes from the `.ci/run` on a clean clone of commit bfedc36 (later commits
+change only documentation, the reasons on the pending list and the colours of the datasheet's
+energy plot), in which `signoff run signoff/cam.toml` ended SIGNOFF PASS with 22 of 22 rows and
+its three planted faults caught. The figures in parentheses are the schematic ones of the CI run
+of commit f16895b, before the blocks were drawn, on the dynamic trip point.
 
-| Row | Limit | Figure | Corner | Bench | Run |
-|---|---|---|---|---|---|
-| func_typical, func_corners: wrong match bits after writing and searching | 0 | 0 of 256 at every corner | all five | func | CI |
-| settle_margin: sensed output settled before its capturing edge, 100 MHz | at least 1.5 ns | 1.89 ns (3.59) | ss_cold | timing | CI |
-| settle_margin_150mhz (stretch) | at least 1.5 ns | 0.09 ns, missed (1.92) | ss_cold | timing | CI |
-| sense_margin: match line from its sense amplifier's static trip point at the sensing instant, 20 samples | at least 100 mV | 479 mV (221) | ss_cold | margin | CI |
-| sense_margin, 20 samples | at least 100 mV | 498 mV (364) | tt | margin | CI |
-| noise_wrong_bits: 24 searches with 100 mV of supply noise | 0 | 0 of 384 at every corner | all five | noise | CI |
-| search_power: random keys against random data | at most 0.4 mW | 0.352 mW (0.140) | tt | power | CI |
-| energy_ratio: key missing every word in segment one, plain against forced | at most 60% | 43.8% (41.3%) | tt | ratio | CI |
-| energy_ratio_stretch | at most 45% | 43.8% (41.3%) | tt | ratio | CI |
-| sleep_current, both rails, data retained, controller on transistors from vddc's floor | at most 2 uA | 1.71 uA (1.39) | ff_hot | sleep | CI |
-| wake_cycles, sleep_retention | at most 5, 0 | 3, 0 of 48 at every corner | all five | sleep | CI |
-| sleep_stored_bits (own row): stored bits read wrong from their latches after sleep and the wake | 0 | 0 of 240 at every corner | all five | sleep | CI |
-| match_hold (own row): sensed output valid after its edge, less 0.2 ns | at least 0 ns | 0.63 ns (0.87 at tt, 1.31 at ss_cold) | ff_hot | func | CI |
-| logic_failures, logic_checks, logic_reset_unknowns | 0, at least 1000, 0 | met (0 failures of 73589 checks, 0 unknowns) | none (Icarus) | logic | CI |
+| Row | Limit | Figure | Corner | Source | Bench | Run |
+|---|---|---|---|---|---|---|
+| func_typical, func_corners: wrong match bits after writing and searching | 0 | 0 of 256 at every corner | all five | schematic, blocks extracted | func | CI |
+| settle_margin: sensed output settled before its capturing edge, 100 MHz | at least 1.5 ns | 1.92 ns (3.59) | ss_cold | schematic, blocks extracted | timing | CI |
+| settle_margin_150mhz (stretch) | at least 1.5 ns | 0.27 ns, missed (1.92) | ss_cold | schematic, blocks extracted | timing | CI |
+| sense_margin: match line from its sense amplifier's static trip point at the sensing instant, 20 samples | at least 100 mV | 484 mV (221) | ss_cold | schematic, blocks extracted | margin | CI |
+| sense_margin, 20 samples | at least 100 mV | 513 mV (364) | tt | schematic, blocks extracted | margin | CI |
+| noise_wrong_bits: 24 searches with 100 mV of supply noise | 0 | 0 of 384 at every corner | all five | schematic, blocks extracted | noise | CI |
+| search_power: random keys against random data | at most 0.4 mW | 0.347 mW (0.140) | tt | schematic, blocks extracted | power | CI |
+| energy_ratio: key missing every word in segment one, plain against forced | at most 60% | 44.7% (41.3%) | tt | schematic, blocks extracted | ratio | CI |
+| energy_ratio_stretch | at most 45% | 44.7% (41.3%) | tt | schematic, blocks extracted | ratio | CI |
+| sleep_current, both rails, data retained | at most 2 uA | 1.41 uA (1.39) | ff_hot | schematic, blocks extracted, routed controller | sleep | CI |
+| wake_cycles, sleep_retention | at most 5, 0 | 3, 0 of 48 at every corner | all five | schematic, blocks extracted, routed controller | sleep | CI |
+| sleep_stored_bits (own row): stored bits read wrong from their latches after sleep and the wake | 0 | 0 of 240 at every corner | all five | schematic, blocks extracted, routed controller | sleep | CI |
+| model_energy_agreement: the model's energy per search against the macro's on a ten-search key stream | at most 15% | 5.77% (sf_cold); 5.27% at tt (model 4.09 pJ, macro 4.32 pJ) | all five | model | model_energy | CI |
+| model_error_rate: wrong bits per 1e9 random searches | at most 1 | 0 at every corner (least distance from the trip point 38.9 sigma at ss_cold) | all five | model | model_errors | CI |
+| match_hold (own row): sensed output valid after its edge, less 0.2 ns | at least 0 ns | 0.65 ns (0.88 at tt, 1.34 at ss_cold) | ff_hot | schematic, blocks extracted | func | CI |
+| logic_failures, logic_checks, logic_reset_unknowns | 0, at least 1000, 0 | 0 failures of 73589 checks, 0 unknowns | none (Icarus) | RTL | logic | CI |
+| flow_violations, flow_setup_slack, flow_hold_slack: both controller halves routed, slow and fast with a 5% derate | 0, at least 0 ns, at least 0 ns | 0; 0.075 ns (core; always-on half 0.249); 0.106 ns (core; always-on half 0.122) | slow, fast | routed controller | flow | CI |
 
-Every locked row that was met on the schematic is met with the drawn blocks except the 150 MHz
-stretch row, which gates nothing: the drawn match line carries 12 fF of wiring against the 3 fF
-estimate, the receiver's latch nodes 5 to 6 fF that the schematic did not estimate, and the settling
-at ss_cold moved 1.1 ns later. The route estimates between blocks cost another 0.6 ns of settling
-at ss_cold, with the sense amplifier's output buffer that they needed. The search power grew by the
-same wiring and by the wider sense and receiver devices that it needed (design notes, "Drawn
-segment and receiver"). In the layout configuration's CI run (`signoff/layout.toml`, SIGNOFF
-OPEN), both drawn blocks are DRC and LVS clean, the drawn receiver decides every case right at tt,
-ss_cold and ff_hot (own row), and the planted compare gate on the wrong local line fails LVS. The
-drawn segment, searched through five drawn receivers, settles 7.97 ns after the edge at ss_cold,
-which misses its own row (at most 7.8 ns) and stands on the pending list. The block configuration
-judges the drawn segment and receiver as extracted, so nine of their block budgets (energy of both,
-the sense amplifier's leakage, the receiver's resolve time, its decisions with mismatch at ss_cold,
-its static current, leakage and input capacitance) are missed on the drawings and stand on the
-pending list with their figures. The planted fault that holds segment two's receiver enable high
-fails the energy ratio row.
+Every locked row is met except the 150 MHz stretch row, which gates nothing: the drawn match line
+carries 12 fF of wiring against the 3 fF estimate, the receiver's latch nodes 5 to 6 fF that the
+schematic did not estimate, and the routes between blocks cost another 0.6 ns of settling at
+ss_cold with the sense amplifier's output buffer that they needed. The search power grew by the
+same wiring and by the wider sense and receiver devices that the drawings needed (design notes,
+"Drawn segment and receiver"). The planted faults fail their rows in the same CI run: segment
+three's enable taken from hit1 fails the logic bench (1884 failures), segment two's receiver enable
+held high fails the energy ratio (61.8%), and a keeper ten times too wide fails the model's error
+rate (2.6e9 wrong bits per 1e9 searches at tt, from the block runs of the faulty segment).
+
+The block configuration (`signoff/blocks.toml`) judges the drawn segment and receiver as extracted
+against the plan's block budgets. In the CI run of commit bfedc36, 40 of its 42 rows are met and two
+are missed, each on the pending list with its attempts and analysis: a missing word's energy in the
+segment (69.0 fJ against 20 fJ) and a receiver evaluation's energy (66.3 fJ against 25 fJ), both
+mostly the drawn wiring of a cell 3.7 times the plan's area. The macro's search power and energy
+ratio, which hold the whole array, are inside their rows all the same. In the layout configuration
+(`signoff/layout.toml`, SIGNOFF PASS) both drawn blocks are DRC and LVS clean, the drawn segment
+searched through five drawn receivers settles 7.69 ns after the edge at ss_cold (own row, at most
+7.8 ns), the drawn receiver decides every case right at tt, ss_cold and ff_hot, and the planted
+compare gate on the wrong local line fails LVS.
 
 The controller is outside the power row. On transistors at tt, with each register group
-clock-gated, it draws 1.37 pJ a search (`ctrl_energy`, 24 back-to-back random searches, synthesised
-netlist without wires or clock tree), against 3.52 pJ for the array with its drawn blocks
-(0.352 mW at 100 MHz), so the whole filter takes about 4.9 pJ a search. The plan's budget for the
-controller is 1.0 pJ, and that figure is still open. The 15 key flip-flops, which take every search,
-and the core's 11 clock gates draw most of it. The core's 105 flip-flops take their reset through a kit
-`sg13g2_buf_8` at the core's input: from the one small gate of the always-on half alone, the release
-was still rising at the first edge of a wake at ss_cold and that edge's search was lost (see the
-design notes). Every row not met, and every part not built, stands in `signoff/pending` with its
-reason.
+clock-gated, it draws 1.37 pJ a search (`signoff sim signoff/cam.toml ctrl_energy`, a single run
+outside CI: 24 back-to-back random searches, synthesised netlist without wires or clock tree),
+against 3.47 pJ for the array with its drawn blocks (0.347 mW at 100 MHz, CI), so the whole filter
+takes about 4.8 pJ a search. The plan's budget for the controller is 1.0 pJ, and that figure is
+still open. The 15 key flip-flops, which take every search, and the core's 11 clock gates draw most
+of it. The core's 105 flip-flops take their reset through a kit `sg13g2_buf_8` at the core's input:
+from the one small gate of the always-on half alone, the release was still rising at the first edge
+of a wake at ss_cold and that edge's search was lost (see the design notes). Every row not met,
+and every part not built, stands in `signoff/pending` with its reason.
 
 ## Layout
 
@@ -111,11 +115,11 @@ planted slip (a compare gate on the wrong local line) that LVS must refuse. Each
 row, nmos below and pmos above a channel of metal-2 tracks; the column lines run on metal-4 over
 their gates.
 
-| Drawn block | Size | Wiring (extracted, the layout configuration's CI run) |
+| Drawn block | Size | Wiring (extracted, the layout configuration in the CI run of commit bfedc36) |
 |---|---|---|
-| cam_segment (5 cells and the mlsa) | 46.42 x 8.54 um | 110 fF |
+| cam_segment (5 cells and the mlsa) | 46.42 x 8.54 um | 111 fF |
 | cell pitch | 6.42 x 8.54 um (54.8 um2) | |
-| sl_receiver | 27.0 x 11.46 um | 58 fF |
+| sl_receiver | 27.0 x 11.46 um | 49 fF |
 
 The drawn cell is 3.7 times the plan's 15 um2. The 48 segments take 139 by 137 um, and with the
 receivers, the decoupling and the controller, and without the undrawn drivers, the macro projects
