@@ -254,8 +254,10 @@ design now covers them.
      - Every macro deck prints its counts; each bench stops at its last measurement; trapezoidal
        integration in the noise, power and ratio decks; budgets for the model and flow benches.
        On one machine the CI run went from 300 to 281 CPU-minutes (41 to 39 minutes of wall time)
-       against the aim of 60%; on a machine half as fast it would still take about 80 minutes, so
-       both aims stay open (``ci_cost`` on the pending list): every setting
+       against the aim of 60%; the model, the routed controller in the sleep bench and the fault
+       reruns then took it to 421 CPU-minutes and 62 minutes (CI run of commit bfedc36), about 135
+       minutes on a machine half as fast, so both aims stay open (``ci_cost`` on the pending list):
+       every setting
        that cut the time step's cost further moved a time or a margin beyond the rounding, or
        stopped a run. signoff starts runs in the order of the locked rows, so the benches can't be
        listed longest first.
@@ -265,10 +267,13 @@ design now covers them.
      - The block configuration simulated the segment and the receiver as schematics, without their
        wiring, so their block rows were optimistic.
      - moderate
-     - The block configuration takes both drawings. Eight block rows then fail (segment and
+     - The block configuration takes both drawings. Eight block rows then failed (segment and
        receiver energy, the receiver's resolve time with and without mismatch, its decisions with
-       mismatch at ss_cold, its static current, leakage and input capacitance) and stand on the
-       pending list with their figures.
+       mismatch at ss_cold, its static current, leakage and input capacitance). The receiver was
+       redrawn for its budgets and the sense amplifier's output stage resized (design notes,
+       "Receiver redrawn for its budgets" and "Buffer nmos leaking in sleep"); in the CI run of
+       commit bfedc36 only the two energy rows fail, on the pending list with their attempts and
+       analysis.
      - block configuration in CI.
    * - 32
      - No net between blocks but the global search lines carries a wire estimate: the match outputs,
@@ -300,9 +305,10 @@ design now covers them.
      - The crossings and the noise phases were rerun on the drawn blocks (``Runs outside CI``).
        The drawn-segment bench now searches through five drawn receivers on the loaded array clock
        and the schematic search-line drivers.
-     - ``make crossings`` and ``make noise-phases`` on the drawn blocks; ``lay_segment`` in the
-       layout configuration, whose settle row (7.97 ns at ss_cold against 7.8 ns) is on the
-       pending list.
+     - ``make crossings`` and ``make noise-phases`` on the drawn blocks, last at commit bfedc36
+       (every row held at every crossing, 0 wrong bits at every phase); ``lay_segment`` in the
+       layout configuration, whose settle row reads 7.69 ns at ss_cold against 7.8 ns in the CI
+       run of commit bfedc36.
    * - 35
      - The sensing margin is taken from a dynamic trip point, which overstates the full-match margin
        and understates the miss margin.

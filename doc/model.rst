@@ -104,9 +104,9 @@ later segment.
 Results
 -------
 
-The figures below are from single runs of this bench (``signoff sim signoff/cam.toml model_errors
---corner X``) on the extracted segment, and they are model figures. The row ``model_error_rate``
-allows at most 1 wrong bit over 1e9 searches at every corner.
+The figures below are from this bench at every corner in the CI run of commit bfedc36, on the
+extracted segment, and they are model figures. The row ``model_error_rate`` allows at most 1 wrong
+bit over 1e9 searches at every corner.
 
 =======  ===========  ===========  ===========  ========  =======  ===========  =====
 Corner   Match        Miss         Supply loss  Noise     Sigmas   Wrong bits   CPU
@@ -114,18 +114,23 @@ Corner   Match        Miss         Supply loss  Noise     Sigmas   Wrong bits   
          mean, sigma  mean, sigma  (mV)         (uV)      point    searches
          (mV)         (mV)
 =======  ===========  ===========  ===========  ========  =======  ===========  =====
-tt       514.6, 12.4  679.4, 10.5  36.6, 62.9   178       38.4     4.9e-315     125
-ss_cold  499.2, 13.9  576.1, 12.7  46.0, 53.8   98        32.5     9.4e-224     137
-ff_hot   509.1, 10.9  805.5, 8.8   28.8, 70.9   259       44.2     0            117
-sf_cold  450.5, 13.0  624.0, 11.4  40.4, 60.0   125       31.5     5.1e-209     123
-fs_hot   574.2, 11.7  740.4, 9.6   32.9, 67.1   232       46.1     0            128
+tt       530.7, 9.4   663.5, 8.2   39.8, 60.1   188       52.5     0            144
+ss_cold  506.9, 11.8  569.6, 9.0   47.8, 52.6   105       38.9     0            176
+ff_hot   535.6, 7.6   779.0, 7.8   33.1, 67.1   269       66.5     0            127
+sf_cold  459.8, 10.5  615.3, 8.4   43.6, 57.1   132       39.5     0            158
+fs_hot   598.2, 8.2   716.5, 8.0   36.7, 63.6   243       68.4     0            121
 =======  ===========  ===========  ===========  ========  =======  ===========  =====
+
+A printed 0 is a probability below the smallest number that the model's floating point holds.
+Before the receiver was redrawn and the sense pmos narrowed, single runs of this bench (``signoff
+sim signoff/cam.toml model_errors --corner X``) gave 32.5 sigmas and 9.4e-224 wrong bits at
+ss_cold and 31.5 sigmas and 5.1e-209 at sf_cold.
 
 The match side is the worse one at every corner. A Gaussian tail 30 or more sigmas out only says
 that the row is met by a wide distance, so read the printed rate as "far below one", not as a count.
 Eight seeds give the sigma to within about a quarter, which moves no figure across the limit. The
 match margins agree with the margin row's least figures over 20 samples of a 16-segment column
-(498 mV at tt, 479 mV at ss_cold in the CI run of commit 4509834).
+(513 mV at tt, 484 mV at ss_cold in the same CI run).
 
 The planted fault of a keeper ten times too wide (``xkeep`` at 1.5 um in place of 0.15 um, drawn as
 extra fingers past the output buffer) holds every one-bit miss above its trip point. On the drawn and
@@ -134,3 +139,5 @@ alone) the bench reads a miss margin of -228 mV and 2.58e9 wrong bits over 1e9 s
 schematic at tt it reads a miss margin of
 -153 mV, 39 wrong decisions among its 40 one-bit misses and 24 matches, a miss error probability of 1 and 2.58e9 wrong bits over 1e9
 searches, against 0 for the same schematic without the fault.
+In the CI run of commit bfedc36 the fault's reruns of this bench read 1.43e9 to 2.58e9 wrong bits
+over 1e9 searches at the five corners, and the row fails at each.

@@ -3,9 +3,10 @@ Runs outside CI
 
 These runs are kept out of CI because of their cost. Each is a make target, and its results,
 misses included, are kept here. Figures are from the schematic unless a section says that they
-come from the drawn segment and receiver as extracted. Every run here but the error record predates
-the route estimates between blocks and the sense amplifier's output buffer (design notes,
-"Floorplan and wire estimates"), and none of those has been rerun with them yet.
+come from the drawn segment and receiver as extracted. Each record was run last at commit bfedc36,
+with the route estimates between blocks (design notes, "Floorplan and wire estimates"), the sense
+amplifier's output buffer, the redrawn receiver and the narrower sense pmos; the earlier runs stay
+below for comparison.
 
 Crossings
 ---------
@@ -211,6 +212,92 @@ drawing" and "Receiver budgets missed on the drawing"). The crossings run the bl
 mismatch, so the wrong decisions that the block configuration finds with mismatch at ss_cold do not
 show here.
 
+Crossings with the routes and the redrawn receiver
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The crossings were run once more, whole, at commit bfedc36 (``make crossings``: SIGNOFF PASS, 20 of
+20 rows, spec group 485 s, beside the noise-phase sweep and the error and energy records), with the
+route estimates between blocks, the sense amplifier's output buffer, the redrawn receiver and the
+narrower sense pmos. Every row held at every crossing, the two receiver rows that the drawing
+missed before among them. The worst figure of each row, with its corner, against the run at commit
+3c08997 above:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - Worst at bfedc36
+     - Worst at 3c08997
+     - Corner (bfedc36)
+   * - stored, sensed, driven and written bits, decisions, bit flips
+     - 0
+     - 0 at every crossing
+     - 0
+     - all five
+   * - full-match margin at the sensing instant
+     - at least 100 mV
+     - 772 mV
+     - 745 mV
+     - ff_hot_lv
+   * - one-bit-miss margin at the sensing instant
+     - at least 100 mV
+     - 167 mV
+     - 199 mV
+     - ss_cold_rc_best
+   * - sensed output settled after the edge
+     - at most 7.8 ns
+     - 7.79 ns
+     - 7.53 ns
+     - ss_hot
+   * - sensed output hold
+     - at least 0.2 ns
+     - 0.71 ns
+     - 0.38 ns
+     - ff_hot_rc_worst
+   * - disabled output
+     - at most 120 mV
+     - 2.6 mV
+     - 5.6 mV
+     - ff_hot_lv
+   * - global line fall
+     - at most 3 ns
+     - 0.95 ns
+     - 0.97 ns
+     - ss_hot
+   * - global line at the evaluate edge, supply 50 mV low
+     - at least 0.35 V
+     - 0.45 V
+     - 0.44 V
+     - ss_cold_rc_best
+   * - local line at 90% after the falling clock
+     - at most 1 ns
+     - 0.99 ns
+     - 1.27 ns, missed
+     - ss_hot
+   * - receiver current after resolving
+     - at most 0.1 uA
+     - 0.022 uA
+     - 0.23 uA, missed
+     - ff_hot_rc_worst
+   * - write bit line fall
+     - at most 2 ns
+     - 1.00 ns
+     - 1.00 ns
+     - ss_hot
+   * - header: inrush, t_wake, vddc at pgood, pgood while off
+     - at most 20 mA, 10 ns; at least 90%; at most 108 mV
+     - 10.1 mA, 7.36 ns, 97.9%, 0.63 mV
+     - the same
+     - ff_hot_rc_worst, ss_hot, ff_hot_rc_worst, ff_hot_rc_worst
+
+Two rows hold by little: the sensed output settles 7.79 ns after the edge at ss_hot against 7.8 ns,
+0.26 ns later than at 3c08997, after the routes between blocks and the sense amplifier's output
+buffer, and the local line reaches 90% 0.99 ns
+after the falling clock at ss_hot against 1 ns. Both are phase budgets of the plan, set at the slow
+cold corner, where they read 7.69 and 0.94 ns in the CI run of commit bfedc36; ss_hot is the
+slowest crossing for both. Why it is slower than ss_cold has not been traced.
+
 Noise phase
 -----------
 
@@ -263,6 +350,11 @@ beside the crossings): 0 wrong bits of 384 at each of the four phases at ss_cold
 Again no phase is worse by this figure, so the CI bench keeps the evaluate edge (0.5). The spec
 group took 1052 s of wall time.
 
+And once more at commit bfedc36, with the route estimates between blocks, the sense amplifier's
+output buffer, the redrawn receiver and the narrower sense pmos (``make noise-phases``: SIGNOFF
+PASS, spec group 1375 s, beside the crossings and the error and energy records): 0 wrong bits of 384
+at each of the four phases at ss_cold and at ff_hot. The CI bench keeps the evaluate edge.
+
 Error record
 ------------
 
@@ -300,6 +392,33 @@ searches at ss_cold (``model_errors``, a single ``signoff sim`` run), so both sa
 record this short can only show that the transistors do not contradict the model: at the model's
 rate no wrong bit would appear in any run that fits in CI or outside it.
 
+Run again at commit bfedc36 (SIGNOFF PASS, spec group 1800 s beside the crossings, the noise-phase
+sweep and the energy record):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Sample
+     - Wrong match bits
+     - Bits compared
+     - Search power (mW)
+     - Transient (s)
+   * - ss_cold sample 1
+     - 0
+     - 640
+     - 0.344189
+     - 1667
+   * - ss_cold sample 2
+     - 0
+     - 640
+     - 0.344338
+     - 1686
+
+Again 0 wrong bits among 1280. In the CI run of the same commit the model gives 0 wrong bits per
+1e9 random searches at every corner: at ss_cold the nearer side, the full match, lies 38.9 of its
+standard deviations from the trip point, and the probability of a wrong bit that far out is below the
+smallest number that the model's floating point holds.
+
 Energy record
 -------------
 
@@ -322,7 +441,21 @@ Words matching segment one  Model (pJ)  Transistors (pJ)  Agreement
 16                          5.452       5.691             4.2%
 ==========================  ==========  ================  =========
 
+Run again at commit bfedc36, with the route estimates between blocks, the sense amplifier's output
+buffer, the redrawn receiver and the narrower sense pmos (SIGNOFF PASS, spec group 1307 s, beside
+the crossings, the noise-phase sweep and the error record):
+
+==========================  ==========  ================  =========
+Words matching segment one  Model (pJ)  Transistors (pJ)  Agreement
+==========================  ==========  ================  =========
+0                           2.299       2.425             5.2%
+4                           3.668       3.793             3.3%
+8                           4.242       4.424             4.1%
+16                          5.564       5.743             3.1%
+==========================  ==========  ================  =========
+
 The energy grows by about 0.2 pJ a search for each word that matches segment one, since each such
 word enables its segment two and its receivers. The model reads low by 0.17 to 0.24 pJ a search in
-every stream, close to a constant, so the missing part does not scale with the segments that run.
+every stream at commit 4577196 and by 0.13 to 0.18 pJ at commit bfedc36, close to a constant, so
+the missing part does not scale with the segments that run.
 Which event it belongs to has not been traced.

@@ -166,8 +166,13 @@ matching segment one), `make crossings` and `make noise-phases`.
 ## Datasheet
 
 doc/datasheet.rst holds the pins, the search, write, force, sleep and wake sequences with their
-timing, every row at every corner from the last CI run, and the main curves.
-`tools/datasheet.py` writes its electrical table and its plots from a CI run's `build/signoff`.
+timing, every row at every corner from the CI run of commit bfedc36, the power and area figures, and
+the main curves. `tools/datasheet.py` writes its electrical table and its plots from a CI run's
+`build/signoff` (the plots need matplotlib, which CI does not install):
+
+    python3 tools/datasheet.py table CLONE/build/signoff doc/datasheet_electrical.rst --run "CI run of commit HASH"
+    python3 -m pip install matplotlib
+    python3 tools/datasheet.py plots CLONE/build/signoff doc
 
 ## Use
 
