@@ -133,7 +133,7 @@ Power and area
 =====================================================  ============================================
 Figure                                                 Value, run and source
 =====================================================  ============================================
-Array, random keys against random data, tt             0.347 mW at 100 MHz, 3.47 pJ a search (power
+Array, random keys against random data, tt             0.347 mW at 100 MHz, so 3.47 pJ a search (power
                                                        bench, CI run of commit bfedc36; schematic,
                                                        segment and receiver extracted)
 Array, key missing every word in segment one, tt       44.7% of the same search with force (ratio
@@ -141,15 +141,18 @@ Array, key missing every word in segment one, tt       44.7% of the same search 
 Controller, 24 back-to-back random searches, tt        1.37 pJ a search (``ctrl_energy``, a single
                                                        ``signoff sim`` run; synthesised netlist on
                                                        transistors, no wires or clock tree)
-Energy per search against words matching segment one   2.30, 3.70, 4.61 and 5.33 pJ for 0, 4, 8 and
-                                                       16 words (model, from the block runs of the
-                                                       ``model_energy`` bench at tt in the CI run of
-                                                       commit bfedc36)
+Energy per search against words matching segment one   2.42, 3.79, 4.42 and 5.74 pJ for 0, 4, 8 and
+                                                       16 words (``make energy-record`` at commit
+                                                       bfedc36, outside CI: schematic, segment and
+                                                       receiver extracted, ten searches a stream;
+                                                       the model reads 3.1 to 5.2% low)
 Sleep, both rails, data held, ff_hot                   1.41 uA (sleep bench, CI run of commit
                                                        bfedc36; routed controller)
 Drawn segment (five cells and the sense amplifier)     46.42 by 8.54 um (layout)
 Drawn receiver                                         27.0 by 11.46 um (layout)
 Macro, projected from the drawn blocks                 about 37,000 um2, without the undrawn drivers
+                                                       (an estimate from the drawn sizes, no layout
+                                                       of the macro)
 =====================================================  ============================================
 
 Curves
