@@ -1004,3 +1004,10 @@ were busy for most of the spec group (about 400 CPU-minutes of runs in 53 minute
 falls only with the CPU-minutes. A machine half as fast, such as the earlier one, would take about
 135 minutes for this state by its CPU-minutes, over the 120-minute hard limit. No trial was made on
 this state; the trials above stand, and ``ci_cost`` on the pending list says what is still open.
+
+A second ``.ci/run`` on a clean clone of commit 1575a1d (documentation and the datasheet plot's
+colours only since bfedc36), on the same machine with nothing else running: green, 56 min 24 s of
+wall time, 22894 s of user and 97 s of system time, 383 CPU-minutes, with the same verdicts (block
+configuration SIGNOFF OPEN, macro and layout configurations SIGNOFF PASS). The 6 minutes and 38
+CPU-minutes against the run of bfedc36 are this machine's own variation between runs of the same
+benches.
